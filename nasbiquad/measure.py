@@ -1,0 +1,279 @@
+# ============================================================================
+# measure.py  cutoff and distortion from simulated waveforms
+# ============================================================================
+"""Cutoff and THD measurements on ngspice transient results.
+
+Every function raises MeasurementError when its input cannot give a
+trustworthy answer, so a bench never prints a figure from bad data.
+"""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------------
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: fewer than two samples")
+
+    names = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: {error}") from error
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: values that are not finite")
+    columns = {name: data[:, index] for index, name in enumerate(names)}
+    time = columns[names[0]]
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+    return columns
+
+
+def window(time, signal, start, stop):
+    """Samples of signal with start <= time <= stop, with the window fully covered."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.ndim != 1:
+        raise MeasurementError("time and signal differ in shape")
+    if not stop > start:
+        raise MeasurementError("empty window")
+    slack = 1e-9 * (stop - start)
+    if time[0] > start + slack or time[-1] < stop - slack:
+        raise MeasurementError(f"window {start:g} to {stop:g} s not covered by {time[0]:g} to {time[-1]:g} s")
+    keep = (time >= start) & (time <= stop)
+    return time[keep], signal[keep]
+
+
+def resample(time, signal, start, stop, points):
+    """Uniform samples over [start, stop), linear between simulator points."""
+    time, signal = window(time, signal, start, stop)
+    if len(time) < 16:
+        raise MeasurementError("too few simulator points in the window")
+    grid = start + (stop - start) * np.arange(points) / points
+    return grid, np.interp(grid, time, signal)
+
+
+# ----------------------------------------------------------------------------
+# Tone phasors
+# ----------------------------------------------------------------------------
+
+def phasors(time, signal, frequencies, start, stop, points=8192):
+    """Complex amplitude of each tone by least squares over the window.
+
+    The fit holds a constant term and a sine and cosine for each tone, so
+    the tones need not be exact bins of the window.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.size == 0 or np.any(frequencies <= 0):
+        raise MeasurementError("tone frequencies must be positive")
+    grid, values = resample(time, signal, start, stop, points)
+
+    columns = [np.ones_like(grid)]
+    for frequency in frequencies:
+        phase = 2 * math.pi * frequency * grid
+        columns += [np.cos(phase), np.sin(phase)]
+    basis = np.column_stack(columns)
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, values, rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasurementError("tones cannot be told apart in this window")
+    cosine = coefficients[1::2]
+    sine = coefficients[2::2]
+    return cosine - 1j * sine
+
+
+def tone_gains(time, vin, vout, frequencies, start, stop):
+    """Complex gain vout/vin at each tone."""
+    source = phasors(time, vin, frequencies, start, stop)
+    response = phasors(time, vout, frequencies, start, stop)
+    if np.any(np.abs(source) < 1e-9):
+        raise MeasurementError("a tone is missing from the input")
+    return response / source
+
+
+# ----------------------------------------------------------------------------
+# Second-order fit and cutoff
+# ----------------------------------------------------------------------------
+
+def fit_lowpass(frequencies, gains):
+    """K, f0 and Q of K / (1 + s/(w0 Q) + s^2/w0^2) fitted to complex gains.
+
+    1/H is linear in the three real coefficients, so the fit is a linear
+    least-squares problem on real and imaginary parts together.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    gains = np.asarray(gains, dtype=complex)
+    if frequencies.shape != gains.shape or frequencies.size < 3:
+        raise MeasurementError("at least three tones are needed")
+    if np.any(np.abs(gains) == 0) or not np.all(np.isfinite(gains)):
+        raise MeasurementError("gains must be finite and nonzero")
+
+    s = 2j * math.pi * frequencies
+    inverse = 1 / gains
+    basis = np.column_stack([np.ones_like(s), s, s * s])
+    matrix = np.vstack([basis.real, basis.imag])
+    target = np.concatenate([inverse.real, inverse.imag])
+    (c0, c1, c2), _, _, _ = np.linalg.lstsq(matrix, target, rcond=None)
+    if c0 <= 0 or c1 <= 0 or c2 <= 0:
+        raise MeasurementError(f"gains are not a second-order low-pass (c = {c0:g}, {c1:g}, {c2:g})")
+
+    omega0 = math.sqrt(c0 / c2)
+    fitted = 1 / (c0 + c1 * s + c2 * s * s)
+    residual = np.max(np.abs(fitted - gains) / np.abs(gains))
+    return {
+        "gain": 1 / c0,
+        "f0_hz": omega0 / (2 * math.pi),
+        "q": c0 / (c1 * omega0),
+        "residual": float(residual),
+    }
+
+
+def cutoff_hz(f0_hz, q):
+    """Frequency where a second-order low-pass is 3 dB below its DC gain."""
+    if f0_hz <= 0 or q <= 0:
+        raise MeasurementError("f0 and Q must be positive")
+    a = 1 - 1 / (2 * q * q)
+    return f0_hz * math.sqrt(a + math.sqrt(a * a + 1))
+
+
+def cutoff_from_tones(time, vin, vout, frequencies, start, stop, max_residual=0.02):
+    """Cutoff of a low-pass from a multitone transient, with the fit's figures."""
+    gains = tone_gains(time, vin, vout, frequencies, start, stop)
+    fit = fit_lowpass(frequencies, gains)
+    if fit["residual"] > max_residual:
+        raise MeasurementError(f"second-order fit misses a tone by {100 * fit['residual']:.1f}%")
+    fit["fc_hz"] = cutoff_hz(fit["f0_hz"], fit["q"])
+    fit["gains"] = gains
+    return fit
+
+
+# ----------------------------------------------------------------------------
+# Harmonic distortion
+# ----------------------------------------------------------------------------
+
+def thd_db(time, signal, frequency, start, periods, harmonics=9, points_per_period=512):
+    """THD in dB over a whole number of periods, from harmonics 2 to harmonics.
+
+    The window holds exactly `periods` periods, so each harmonic is one FFT bin.
+    """
+    if frequency <= 0 or periods < 1 or int(periods) != periods:
+        raise MeasurementError("a positive frequency and a whole number of periods are needed")
+    if harmonics < 2 or harmonics >= points_per_period // 2:
+        raise MeasurementError("harmonic count out of range")
+    periods = int(periods)
+    stop = start + periods / frequency
+    points = periods * points_per_period
+    _, values = resample(time, signal, start, stop, points)
+
+    spectrum = np.abs(np.fft.rfft(values - values.mean())) * 2 / points
+    fundamental = spectrum[periods]
+    if fundamental ** 2 < 0.5 * np.sum(spectrum ** 2):
+        raise MeasurementError(f"no tone at {frequency:g} Hz holds most of the signal")
+    distortion = spectrum[periods * np.arange(2, harmonics + 1)]
+    return 20 * math.log10(math.sqrt(np.sum(distortion ** 2)) / fundamental)
+
+
+# ----------------------------------------------------------------------------
+# Loop gain and phase margin
+# ----------------------------------------------------------------------------
+
+def tian_loop_gain(v_run1, i_run1, v_run2, i_run2):
+    """Loop gain of a Tian probe from its two AC runs.
+
+    The probe is a voltage source in series with the loop, its positive
+    terminal on the side that feeds the amplifier's input (the probe node)
+    and a current source into the probe node. Run 1 sets the voltage source
+    to 1 and the current to 0, run 2 the other way round. v is the probe
+    node's voltage and i the current into the voltage source's positive
+    terminal, as ngspice reports it.
+    """
+    v1, i1, v2, i2 = (np.asarray(x, dtype=complex) for x in (v_run1, i_run1, v_run2, i_run2))
+    denominator = 2 * (i1 * v2 - v1 * i2) + v1 + i2
+    return -1 / (1 - 1 / denominator)
+
+
+def phase_margin_deg(frequencies, loop_gain):
+    """Phase margin at the first unity crossing of |T| from above."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequencies.shape != loop_gain.shape or frequencies.size < 2:
+        raise MeasurementError("loop gain needs matching frequency points")
+    if not np.all(np.isfinite(loop_gain)):
+        raise MeasurementError("loop gain is not finite")
+    magnitude = np.log(np.abs(loop_gain))
+    above = magnitude > 0
+    if not above[0]:
+        raise MeasurementError("loop gain is below unity at the first frequency")
+    crossings = np.nonzero(above[:-1] & ~above[1:])[0]
+    if crossings.size == 0:
+        raise MeasurementError("loop gain never falls to unity")
+
+    k = crossings[0]
+    share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+    phase = np.unwrap(np.angle(loop_gain))
+    crossing_phase = phase[k] + share * (phase[k + 1] - phase[k])
+    crossing_hz = math.exp(math.log(frequencies[k]) + share * math.log(frequencies[k + 1] / frequencies[k]))
+    margin = 180 + math.degrees(crossing_phase - 2 * math.pi * round(crossing_phase / (2 * math.pi)))
+    return margin, crossing_hz
+
+
+def worst(values, pick):
+    """The worst of named figures: pick is min or max."""
+    if not values:
+        raise MeasurementError("nothing to pick from")
+    if pick not in (min, max):
+        raise MeasurementError("pick must be min or max")
+    name = pick(values, key=values.get)
+    return name, values[name]
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def settling_time(time, signal, start, final_start, tolerance):
+    """Last time after start that signal lies outside tolerance of its final value.
+
+    The final value is the mean from final_start to the end of the record,
+    and the result is measured from start.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.ndim != 1:
+        raise MeasurementError("time and signal differ in shape")
+    if not start < final_start < time[-1]:
+        raise MeasurementError("the record must run past final_start, which must follow start")
+    _, tail = window(time, signal, final_start, time[-1])
+    final = tail.mean()
+    if final == 0:
+        raise MeasurementError("final value is zero")
+    if np.max(np.abs(tail - final)) > tolerance * abs(final):
+        raise MeasurementError("signal has not settled by the end of the record")
+
+    after = time >= start
+    outside = np.abs(signal - final) > tolerance * abs(final)
+    late = np.nonzero(after & outside)[0]
+    if late.size == 0:
+        return 0.0
+    k = late[-1]
+    return time[min(k + 1, len(time) - 1)] - start
