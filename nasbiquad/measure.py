@@ -43,7 +43,20 @@ def read_wrdata(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: values that are not finite")
-    columns = {name: data[:, index] for index, name in enumerate(names)}
+
+    # A complex vector is written as two columns of the same name
+    columns = {}
+    index = 0
+    while index < len(names):
+        name = names[index]
+        if name in columns:
+            raise MeasurementError(f"{path}: column {name} repeated")
+        if index + 1 < len(names) and names[index + 1] == name:
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            columns[name] = data[:, index]
+            index += 1
     time = columns[names[0]]
     if np.any(np.diff(time) <= 0):
         raise MeasurementError(f"{path}: time does not increase")

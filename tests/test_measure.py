@@ -244,6 +244,19 @@ def test_read_wrdata(tmp_path):
     assert columns["v(out)"][2] == pytest.approx(0.92)
 
 
+def test_read_wrdata_complex_columns(tmp_path):
+    name = write(tmp_path / "ac.dat", " frequency v(o) v(o) i(v1) i(v1)\n 10 1.0 -0.5 2e-6 3e-6\n 100 0.5 -0.25 1e-6 4e-6\n")
+    columns = measure.read_wrdata(name)
+    assert columns["v(o)"][1] == pytest.approx(0.5 - 0.25j)
+    assert columns["i(v1)"][0] == pytest.approx(2e-6 + 3e-6j)
+
+
+def test_read_wrdata_repeated_column_fails(tmp_path):
+    name = write(tmp_path / "ac.dat", " frequency v(o) i(v1) v(o)\n 10 1 2 3\n 100 1 2 3\n")
+    with pytest.raises(MeasurementError):
+        measure.read_wrdata(name)
+
+
 def test_read_wrdata_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
         measure.read_wrdata(str(tmp_path / "absent.dat"))

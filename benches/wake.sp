@@ -1,0 +1,49 @@
+nasbiquad wake-up bench
+* ============================================================================
+* wake.sp  bias settling on wake-up with a held code
+* ============================================================================
+
+.include $ROOT/benches/nasbiquad_cells.spice
+.include $ROOT/benches/nasbiquad_harness.spice
+
+* ----------------------------------------------------------------------------
+* Timing
+* ----------------------------------------------------------------------------
+* Calibrate, power down at 7 ms with the code held, wake at 12 ms.
+.param t_rst     = 50u
+.param t_en      = 100u
+.param t_off     = 7m
+.param t_clkstop = 9m
+.param t_wake    = 12m
+.param t_end     = 17m
+
+VEN     ENS    0   PWL(0 0 {t_en} 0 {t_en + 10n} {vdd} {t_off} {vdd} {t_off + 10n} 0
++                      {t_wake} 0 {t_wake + 10n} {vdd})
+VINDC   INSRC  0   PWL(0 0 20u 0.9)
+
+* ----------------------------------------------------------------------------
+* Core, one level flattened so that the tails can be probed
+* ----------------------------------------------------------------------------
+XDAC    VDD 0 IBIAS EN CALEN B0 B1 B2 B3 B4 TAIL1 TAIL2 TAILR  nasbiquad_dac
+XBQ     VDD 0 IN OUT OUT OUT TAIL1 TAIL2                       nasbiquad_biquad
+XCAL    VDD 0 VREF CALEN IRST PH1 PH2 STROBE TAILR CMP         nasbiquad_calibration
+.probe  I(XBQ,7) I(XBQ,8)
+
+.save v(en) v(vdd) v(done)
+.tran 2u {t_end} 0 10u
+
+.csparam half = {vdd / 2}
+.meas tran vdone find v(done) at=11m
+
+.control
+run
+let done = vdone > half
+print done
+let tail1 = xbq:tail1#branch
+let tail2 = xbq:tail2#branch
+
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat v(en) v(vdd) tail1 tail2
+.endc
+.end

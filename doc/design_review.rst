@@ -1,0 +1,105 @@
+.. ===========================================================================
+.. design_review.rst  design review findings and their tests
+.. ===========================================================================
+
+nasbiquad design review
+=======================
+
+1 Review
+--------
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and were given only the specification, the plan and the locked limits.
+They worked concrete cases by hand against the kit's model files and reported
+nine faults, each with a failing case. The plan was fixed and no limit was
+eased. Every finding is listed below with the test or run that covers it in
+this release and the work that remains.
+
+2 Findings
+----------
+
+The table gives each finding, its severity and its fix.
+
++----+-------------------------------------------+----------+----------------------------------------------+
+| ID | Failing case                              | Severity | Fix                                          |
++====+===========================================+==========+==============================================+
+| D1 | Comparator kickback (0.15 to 0.27 pC)     | Fatal    | VTH carries a capacitor equal to the VC node |
+|    | collapses a bare ladder tap, every step   |          | (17 MIM units), VCM and VSTEP are decoupled  |
+|    | reads "Gm too high", code ends at 00000   |          |                                              |
++----+-------------------------------------------+----------+----------------------------------------------+
+| D2 | The replica's auto-zero hold node cannot  | Fatal    | Auto-zero removed. The replica integrates    |
+|    | settle from power-up within 32 cycles, so |          | with its inputs swapped and Cr's plates      |
+|    | the code lands 10 to 40% low in fc        |          | reversed at half time, so its offset cancels |
++----+-------------------------------------------+----------+----------------------------------------------+
+| D3 | The held correction droops at 70 C        | Serious  | No held node (D2)                            |
+|    | through leakage and gmin, fc 3 to 16% low |          |                                              |
++----+-------------------------------------------+----------+----------------------------------------------+
+| D4 | The kit's body coefficient (0.18 to 0.205)| Serious  | Tail of (24 + code) units, the unit set from |
+|    | needs more tail than the first DAC range, |          | an OTA simulation of Gm against tail current |
+|    | so the code pins at 11111 at the fast,    |          |                                              |
+|    | hot, low-supply crossing                  |          |                                              |
++----+-------------------------------------------+----------+----------------------------------------------+
+| D5 | A recalibration kept stale lower bits, an | Serious  | 10000 is loaded at every start and abort,    |
+|    | abort left trial bits set, en high at     |          | start on the level of en with calibration    |
+|    | reset never started, cal_req during       |          | pending, cal_req during calibration restarts |
+|    | calibration was undefined                 |          |                                              |
++----+-------------------------------------------+----------+----------------------------------------------+
+| D6 | Cr matched the drawn MIM only, not the    | Serious  | C1, C2 and Cr are effective capacitances     |
+|    | wells, gates and 1 pF converter on the    |          | including every load, and every bench loads  |
+|    | filter nodes, so fc was 7% low, Q 0.77    |          | OUT with 1 pF                                |
++----+-------------------------------------------+----------+----------------------------------------------+
+| D7 | The CPU budget was half the real cost,    | Serious  | The top, thd and wake benches stop their     |
+|    | with thd the longest run                  |          | clock at 9 ms, the engine holds its code     |
+|    |                                           |          | without a clock                              |
++----+-------------------------------------------+----------+----------------------------------------------+
+| D8 | The phase margin estimate used the mirror | Minor    | About 65 degrees is expected from the outer  |
+|    | poles, not the outer loop through both    |          | loop, measured at code 0 and code 31         |
+|    | integrators                               |          |                                              |
++----+-------------------------------------------+----------+----------------------------------------------+
+| D9 | The noise estimate left out OTA2's        | Minor    | The estimate is about 85 uVrms of white      |
+|    | band-pass path to OUT                     |          | noise, still far under the limit             |
++----+-------------------------------------------+----------+----------------------------------------------+
+
+3 Coverage
+----------
+
+The table names the test or run of this release that covers each finding, and
+the work still to come. Every run named here is at the typical corner on the
+schematic unless it says otherwise.
+
++----+------------------------------------------------+-----------------------------------------------+
+| ID | Covered now                                    | Still to come                                 |
++====+================================================+===============================================+
+| D1 | comparator_taps: the comparator through the    | comparator_taps at ss_cold, ff_hot and both   |
+|    | real ladder taps at +1 mV and -1 mV, with the  | crossings                                     |
+|    | kickback dip on VTH and VC; top: code away     |                                               |
+|    | from 00000                                     |                                               |
++----+------------------------------------------------+-----------------------------------------------+
+| D2 | top starts from discharged nodes (supplies,    | top at every corner, cutoff_sigma over 30     |
+|    | taps and capacitors at 0 V); integrator_step   | seeds                                         |
+|    | with a 5 mV offset in the replica's input      |                                               |
++----+------------------------------------------------+-----------------------------------------------+
+| D3 | Nothing is held, so no droop test applies; the | top at ff_hot and at the fast, hot,           |
+|    | fix is in the integrator's topology            | low-supply crossing                           |
++----+------------------------------------------------+-----------------------------------------------+
+| D4 | ota_gm: Gm against tail current at tt,         | top's code at every corner and both crossings |
+|    | ss_cold and ff_hot, recorded in the OTA note;  |                                               |
+|    | dac_range: tail at codes 0, 12 and 31          |                                               |
++----+------------------------------------------------+-----------------------------------------------+
+| D5 | engine_bench: stale code, abort, en high at    | engine reset test in Icarus                   |
+|    | reset, cal_req during calibration, stopped     |                                               |
+|    | clock, true codes 00000 and 11111              |                                               |
++----+------------------------------------------------+-----------------------------------------------+
+| D6 | top, thd, noise and pm all load OUT with 1 pF; | model of loads over corners                   |
+|    | top prints Q from the same fit as the cutoff   |                                               |
++----+------------------------------------------------+-----------------------------------------------+
+| D7 | top, thd and wake stop their clock at 9 ms;    | none                                          |
+|    | engine_bench holds the code with the clock     |                                               |
+|    | stopped; CI prints each bench's run time       |                                               |
++----+------------------------------------------------+-----------------------------------------------+
+| D8 | pm: Tian probe in each filter OTA's feedback   | pm on the extracted OTA                       |
+|    | wire at code 0 and code 31                     |                                               |
++----+------------------------------------------------+-----------------------------------------------+
+| D9 | noise: .noise at the calibrated code, 0.5 to   | noise at 70 C is run by the locked row; the   |
+|    | 250 Hz                                         | model's noise budget                          |
++----+------------------------------------------------+-----------------------------------------------+

@@ -1,0 +1,153 @@
+# ============================================================================
+# noise_bench.py  calibrate, then output noise at the held code
+# ============================================================================
+"""Noise bench of the whole filter.
+
+A transient run calibrates the filter with the engine in d_cosim. A second
+run holds the code it found on the DAC's bit lines and integrates the
+output noise of .noise from 0.5 to 250 Hz. ngspice devices are silent in
+transient, so this is a .noise estimate of the running filter.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BAND_HZ = (0.5, 250.0)
+NGSPICE_LIMIT_S = 1800
+
+CALIBRATION = """nasbiquad noise bench, calibration
+.include {header}
+.include {netlist}
+.include {root}/spice/nasbiquad_core.spice
+{harness}
+.param t_rst     = 50u
+.param t_en      = 100u
+.param t_clkstop = 7.2m
+VEN     ENS    0  PWL(0 0 {{t_en}} 0 {{t_en + 10n}} {{vdd}})
+VINDC   INSRC  0  PWL(0 0 20u 0.9)
+XDUT    VDD 0 IN OUT IBIAS VREF EN CALEN IRST PH1 PH2 STROBE
++       B0 B1 B2 B3 B4 CMP  nasbiquad_core
+.save v(done) v(b0) v(b1) v(b2) v(b3) v(b4)
+.tran 2u 7.2m 0 20u
+.csparam half = {{vdd / 2}}
+.meas tran vdone find v(done) at=7.1m
+.meas tran vb0   find v(b0) at=7.1m
+.meas tran vb1   find v(b1) at=7.1m
+.meas tran vb2   find v(b2) at=7.1m
+.meas tran vb3   find v(b3) at=7.1m
+.meas tran vb4   find v(b4) at=7.1m
+.control
+run
+let done = vdone > half
+let code = (vb0 > half) + 2 * (vb1 > half) + 4 * (vb2 > half) + 8 * (vb3 > half) + 16 * (vb4 > half)
+print done code
+.endc
+.end
+"""
+
+NOISE = """nasbiquad noise bench, held code
+.include {header}
+.include {netlist}
+.include {root}/spice/nasbiquad_core.spice
+VDD     VDD    0      {{vdd}}
+VDDB    VDDB   0      {{vdd}}
+IBIAS   IBIAS  0      20n
+RBIAS   IBIAS  0      1G
+VREFS   VREFS  0      1.2
+RREF    VREFS  VREF   1k
+VINDC   INSRC  0      DC 0.9 AC 1
+RIN     INSRC  IN     10k
+CLOAD   OUT    0      1p
+XBEN    VDDB   0 0 VDDB VDDB  EN    sky130_fd_sc_hd__buf_1
+XBOFF   0      0 0 VDDB VDDB  OFF   sky130_fd_sc_hd__buf_1
+{bits}
+XDUT    VDD 0 IN OUT IBIAS VREF EN OFF OFF OFF OFF OFF
++       B0 B1 B2 B3 B4 CMP  nasbiquad_core
+.noise v(out) VINDC dec 40 {low} {high}
+.control
+run
+setplot noise2
+let vn_uvrms = onoise_total * 1e6
+print vn_uvrms
+.endc
+.end
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def ngspice(deck_name, text):
+    with open(deck_name, "w") as handle:
+        handle.write(text)
+    log_name = deck_name.replace(".sp", ".log")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_name], capture_output=True, text=True,
+                                timeout=NGSPICE_LIMIT_S)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{deck_name}: ngspice ran past {NGSPICE_LIMIT_S} s") from error
+    with open(log_name, "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{deck_name}: ngspice exit status {result.returncode}, see {log_name}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower():
+            raise BenchError(f"{deck_name}: {line.strip()}")
+    return result.stdout
+
+
+def figure(output, name):
+    found = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", output, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"figure {name} printed {len(found)} times")
+    return float(found[0])
+
+
+def harness_text():
+    path = os.path.join(ROOT, "benches", "nasbiquad_harness.spice")
+    with open(path) as handle:
+        return handle.read().replace("$ROOT", ROOT)
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+    except KeyError as error:
+        print(f"noise bench: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    os.chdir(folder)
+
+    # One thread, and the kit's compatibility mode, as in every bench
+    with open(".spiceinit", "w") as handle:
+        handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+
+    try:
+        output = ngspice("calibration.sp", CALIBRATION.format(
+            header=header, netlist=netlist, root=ROOT, harness=harness_text()))
+        if figure(output, "done") != 1:
+            raise BenchError("calibration did not finish")
+        code = int(round(figure(output, "code")))
+
+        bits = "\n".join(
+            f"XBB{bit}   {'VDDB' if code >> bit & 1 else '0   '}   0 0 VDDB VDDB  B{bit}    sky130_fd_sc_hd__buf_1"
+            for bit in range(5))
+        output = ngspice("noise.sp", NOISE.format(
+            header=header, netlist=netlist, root=ROOT, bits=bits, low=BAND_HZ[0], high=BAND_HZ[1]))
+        noise = figure(output, "vn_uvrms")
+    except BenchError as error:
+        print(f"noise bench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"code = {code}")
+    print(f"vn_uvrms = {noise:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
