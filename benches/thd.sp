@@ -30,11 +30,11 @@ XDUT    VDD 0 IN OUT IBIAS VREF EN CALEN IRST PH1 PH2 STROBE
 .tran 2u {t_end} 0 10u
 
 .csparam half = {vdd / 2}
-.meas tran vdone find v(done) at=20m
 
 .control
 run
-let done = vdone > half
+meas tran vdone find v(done) at=20m
+let done = vdone gt half
 print done
 
 set wr_singlescale

@@ -39,21 +39,22 @@ XDUT    VDD 0 IN OUT IBIAS VREF EN CALEN IRST PH1 PH2 STROBE
 
 .csparam half = {vdd / 2}
 .csparam supply = {vdd}
-.meas tran t_enable when v(en) = {vdd / 2} rise=1
-.meas tran t_done   when v(done) = {vdd / 2} rise=1
-.meas tran vb0      find v(b0) at=11m
-.meas tran vb1      find v(b1) at=11m
-.meas tran vb2      find v(b2) at=11m
-.meas tran vb3      find v(b3) at=11m
-.meas tran vb4      find v(b4) at=11m
-.meas tran vdone    find v(done) at=11m
-.meas tran ivdd     avg i(vdd) from=12m to=32m
 
 .control
 run
+meas tran t_enable when v(en) = $&half rise=1
+meas tran t_done   when v(done) = $&half rise=1
+meas tran vb0      find v(b0) at=11m
+meas tran vb1      find v(b1) at=11m
+meas tran vb2      find v(b2) at=11m
+meas tran vb3      find v(b3) at=11m
+meas tran vb4      find v(b4) at=11m
+meas tran vdone    find v(done) at=11m
+meas tran ivdd     avg i(vdd) from=12m to=32m
+
 let cal_ms = (t_done - t_enable) * 1e3
-let code = (vb0 > half) + 2 * (vb1 > half) + 4 * (vb2 > half) + 8 * (vb3 > half) + 16 * (vb4 > half)
-let done = vdone > half
+let code = (vb0 gt half) + 2 * (vb1 gt half) + 4 * (vb2 gt half) + 8 * (vb3 gt half) + 16 * (vb4 gt half)
+let done = vdone gt half
 let p_uw = -ivdd * supply * 1e6
 print cal_ms code done p_uw
 

@@ -33,11 +33,11 @@ XCAL    VDD 0 VREF CALEN IRST PH1 PH2 STROBE TAILR CMP         nasbiquad_calibra
 .tran 2u {t_end} 0 10u
 
 .csparam half = {vdd / 2}
-.meas tran vdone find v(done) at=11m
 
 .control
 run
-let done = vdone > half
+meas tran vdone find v(done) at=11m
+let done = vdone gt half
 print done
 let tail1 = xbq:tail1#branch
 let tail2 = xbq:tail2#branch

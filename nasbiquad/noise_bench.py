@@ -33,16 +33,16 @@ XDUT    VDD 0 IN OUT IBIAS VREF EN CALEN IRST PH1 PH2 STROBE
 .save v(done) v(b0) v(b1) v(b2) v(b3) v(b4)
 .tran 2u 7.2m 0 20u
 .csparam half = {{vdd / 2}}
-.meas tran vdone find v(done) at=7.1m
-.meas tran vb0   find v(b0) at=7.1m
-.meas tran vb1   find v(b1) at=7.1m
-.meas tran vb2   find v(b2) at=7.1m
-.meas tran vb3   find v(b3) at=7.1m
-.meas tran vb4   find v(b4) at=7.1m
 .control
 run
-let done = vdone > half
-let code = (vb0 > half) + 2 * (vb1 > half) + 4 * (vb2 > half) + 8 * (vb3 > half) + 16 * (vb4 > half)
+meas tran vdone find v(done) at=7.1m
+meas tran vb0   find v(b0) at=7.1m
+meas tran vb1   find v(b1) at=7.1m
+meas tran vb2   find v(b2) at=7.1m
+meas tran vb3   find v(b3) at=7.1m
+meas tran vb4   find v(b4) at=7.1m
+let done = vdone gt half
+let code = (vb0 gt half) + 2 * (vb1 gt half) + 4 * (vb2 gt half) + 8 * (vb3 gt half) + 16 * (vb4 gt half)
 print done code
 .endc
 .end
