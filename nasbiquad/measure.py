@@ -226,28 +226,35 @@ def tian_loop_gain(v_run1, i_run1, v_run2, i_run2):
 
 
 def phase_margin_deg(frequencies, loop_gain):
-    """Phase margin at the first unity crossing of |T| from above."""
+    """Least phase margin over the crossings where |T| falls through unity.
+
+    A loop in a resonant filter can rise through unity and fall again, so
+    every falling crossing is judged and the worst one is returned with its
+    frequency.
+    """
     frequencies = np.asarray(frequencies, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
     if frequencies.shape != loop_gain.shape or frequencies.size < 2:
         raise MeasurementError("loop gain needs matching frequency points")
-    if not np.all(np.isfinite(loop_gain)):
-        raise MeasurementError("loop gain is not finite")
+    if not np.all(np.isfinite(loop_gain)) or np.any(loop_gain == 0):
+        raise MeasurementError("loop gain is not finite and nonzero")
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasurementError("frequencies do not increase")
     magnitude = np.log(np.abs(loop_gain))
     above = magnitude > 0
-    if not above[0]:
-        raise MeasurementError("loop gain is below unity at the first frequency")
     crossings = np.nonzero(above[:-1] & ~above[1:])[0]
     if crossings.size == 0:
-        raise MeasurementError("loop gain never falls to unity")
+        raise MeasurementError("loop gain never falls through unity")
 
-    k = crossings[0]
-    share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
     phase = np.unwrap(np.angle(loop_gain))
-    crossing_phase = phase[k] + share * (phase[k + 1] - phase[k])
-    crossing_hz = math.exp(math.log(frequencies[k]) + share * math.log(frequencies[k + 1] / frequencies[k]))
-    margin = 180 + math.degrees(crossing_phase - 2 * math.pi * round(crossing_phase / (2 * math.pi)))
-    return margin, crossing_hz
+    results = []
+    for k in crossings:
+        share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+        crossing_phase = phase[k] + share * (phase[k + 1] - phase[k])
+        crossing_hz = math.exp(math.log(frequencies[k]) + share * math.log(frequencies[k + 1] / frequencies[k]))
+        wrapped = math.degrees(crossing_phase) % 360.0
+        results.append((wrapped - 180.0 if wrapped > 0 else 180.0, crossing_hz))
+    return min(results)
 
 
 def worst(values, pick):

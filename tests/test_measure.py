@@ -153,6 +153,32 @@ def test_phase_margin_sign_of_positive_feedback():
     assert margin < 0 or margin > 180
 
 
+def band_pass_loop(frequencies, f0, q_loss, gain_high):
+    # s C1 Gm2 / (s^2 C1 C2 + s loss + Gm1 Gm2), the second OTA's loop in place
+    s = 2j * np.pi * frequencies / (2 * np.pi * f0)
+    return gain_high * s / (s * s + s / q_loss + 1)
+
+
+def test_phase_margin_of_loop_rising_through_unity():
+    frequencies = np.logspace(-1, 5, 3000)
+    loop = band_pass_loop(frequencies, 150.0, 30.0, 2.0) / (1 + 1j * frequencies / 5000.0)
+    margin, crossing = measure.phase_margin_deg(frequencies, loop)
+    assert crossing > 150.0
+    assert 60.0 < margin < 95.0
+
+
+@pytest.mark.parametrize("phases, worst_hz", [((-120.0, -150.0), 3.0e5), ((-150.0, -120.0), 3.0e1)])
+def test_phase_margin_picks_worst_of_two_falling_crossings(phases, worst_hz):
+    # |T| falls through unity twice, each crossing half way between points
+    frequencies = np.logspace(0, 6, 7)
+    magnitude_db = np.array([20, 10, -10, 10, 20, 10, -10], dtype=float)
+    phase_deg = np.array([phases[0]] * 4 + [phases[1]] * 3)
+    loop = 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase_deg))
+    margin, crossing = measure.phase_margin_deg(frequencies, loop)
+    assert margin == pytest.approx(30.0)
+    assert crossing == pytest.approx(worst_hz, rel=0.1)
+
+
 def test_phase_margin_without_crossing_fails():
     frequencies = np.logspace(0, 3, 100)
     with pytest.raises(MeasurementError):
