@@ -61,6 +61,7 @@ vtofr tofr 0    0.8
 * ----------------------------------------------------------------------------
 * Range and matching
 * ----------------------------------------------------------------------------
+save i(vt01) i(vt121) i(vt122) i(vt12r) i(vt311) i(vtncr) i(vtof1) i(vtof2) i(vtofr) i(vd12) i(vdof)
 op
 let itail_c0_na  = i(vt01)*1e9
 let itail_c12_na = i(vt121)*1e9

@@ -56,7 +56,7 @@ xbcmp cmp 0 0 vdd vdd cmp_buf sky130_fd_sc_hd__buf_1
 .control
 save v(vc) v(vcm) v(vstep)
 
-tran 20n 2075.2u uic
+tran 1u 2075.2u uic
 meas tran vc_a    find v(vc)    at=2044.672u
 meas tran vcm_a   find v(vcm)   at=2044.672u
 meas tran vstep_a find v(vstep) at=2044.672u
@@ -66,7 +66,7 @@ print vc_drop_mv vc_ratio
 set drop_clean = "$&vc_drop_mv"
 
 alter vos dc = 5m
-tran 20n 2075.2u uic
+tran 1u 2075.2u uic
 meas tran vc_b  find v(vc)  at=2044.672u
 meas tran vcm_b find v(vcm) at=2044.672u
 let vc_drop_offset_mv = 1000*(vcm_b - vc_b)

@@ -23,6 +23,7 @@ xota vdd  0    inp  inn  out  tail nasbiquad_ota
 * ----------------------------------------------------------------------------
 * The differential input runs in 5 mV steps inside a tail sweep of 10 nA
 * steps from 60 nA, so the inner index 10 is the balanced point.
+save i(vout) v(tail)
 dc vdif -50m 50m 5m itl 60n 320n 10n
 let iout   = i(vout)
 let vtl    = v(tail)

@@ -12,20 +12,21 @@ nasbiquad top bench
 .param t_rst     = 50u
 .param t_en      = 100u
 .param t_clkstop = 9m
-.param t_tones   = 7m
-.param t_end     = 32m
+.param t_end     = 34m
 
 VEN     ENS  0  PWL(0 0 {t_en} 0 {t_en + 10n} {vdd})
 
 * ----------------------------------------------------------------------------
 * Input: 0.9 V with six 5 mV tones from 50 to 300 Hz
 * ----------------------------------------------------------------------------
-VT50    INSRC T1   SIN(0 5m  50 {t_tones})
-VT100   T1    T2   SIN(0 5m 100 {t_tones})
-VT150   T2    T3   SIN(0 5m 150 {t_tones})
-VT200   T3    T4   SIN(0 5m 200 {t_tones})
-VT250   T4    T5   SIN(0 5m 250 {t_tones})
-VT300   T5    T6   SIN(0 5m 300 {t_tones})
+* The tones run from enable, so that only the code steps settle before the
+* 20 ms window that starts at 14 ms.
+VT50    INSRC T1   SIN(0 5m  50 {t_en})
+VT100   T1    T2   SIN(0 5m 100 {t_en})
+VT150   T2    T3   SIN(0 5m 150 {t_en})
+VT200   T3    T4   SIN(0 5m 200 {t_en})
+VT250   T4    T5   SIN(0 5m 250 {t_en})
+VT300   T5    T6   SIN(0 5m 300 {t_en})
 VINDC   T6    0    PWL(0 0 20u 0.9)
 
 * ----------------------------------------------------------------------------
@@ -35,6 +36,7 @@ XDUT    VDD 0 IN OUT IBIAS VREF EN CALEN IRST PH1 PH2 STROBE
 +       B0 B1 B2 B3 B4 CMP  nasbiquad_core
 
 .save v(in) v(out) v(en) v(done) v(b0) v(b1) v(b2) v(b3) v(b4) i(vdd)
+.option method=gear
 .tran 2u {t_end} 0 20u
 
 .csparam half = {vdd / 2}
@@ -50,7 +52,7 @@ meas tran vb2      find v(b2) at=11m
 meas tran vb3      find v(b3) at=11m
 meas tran vb4      find v(b4) at=11m
 meas tran vdone    find v(done) at=11m
-meas tran ivdd     avg i(vdd) from=12m to=32m
+meas tran ivdd     avg i(vdd) from=14m to=34m
 
 let cal_ms = (t_done - t_enable) * 1e3
 let code = (vb0 gt half) + 2 * (vb1 gt half) + 4 * (vb2 gt half) + 8 * (vb3 gt half) + 16 * (vb4 gt half)

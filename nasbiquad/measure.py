@@ -129,10 +129,12 @@ def tone_gains(time, vin, vout, frequencies, start, stop):
 # ----------------------------------------------------------------------------
 
 def fit_lowpass(frequencies, gains):
-    """K, f0 and Q of K / (1 + s/(w0 Q) + s^2/w0^2) fitted to complex gains.
+    """K, f0 and Q of a second-order low-pass fitted to the gains' magnitudes.
 
-    1/H is linear in the three real coefficients, so the fit is a linear
-    least-squares problem on real and imaginary parts together.
+    1/|H|^2 = a + b w^2 + c w^4 is linear in a, b and c, so the fit is a
+    linear least-squares problem, weighted so that every tone counts by its
+    relative error. Phase is left out because the OTAs' own poles add lag
+    above the cutoff that a second-order model cannot hold.
     """
     frequencies = np.asarray(frequencies, dtype=float)
     gains = np.asarray(gains, dtype=complex)
@@ -141,22 +143,25 @@ def fit_lowpass(frequencies, gains):
     if np.any(np.abs(gains) == 0) or not np.all(np.isfinite(gains)):
         raise MeasurementError("gains must be finite and nonzero")
 
-    s = 2j * math.pi * frequencies
-    inverse = 1 / gains
-    basis = np.column_stack([np.ones_like(s), s, s * s])
-    matrix = np.vstack([basis.real, basis.imag])
-    target = np.concatenate([inverse.real, inverse.imag])
-    (c0, c1, c2), _, _, _ = np.linalg.lstsq(matrix, target, rcond=None)
-    if c0 <= 0 or c1 <= 0 or c2 <= 0:
-        raise MeasurementError(f"gains are not a second-order low-pass (c = {c0:g}, {c1:g}, {c2:g})")
+    u = (2 * math.pi * frequencies) ** 2
+    target = 1 / np.abs(gains) ** 2
+    basis = np.column_stack([np.ones_like(u), u, u * u]) / target[:, None]
+    (a, b, c), _, _, _ = np.linalg.lstsq(basis, np.ones_like(u), rcond=None)
+    if a <= 0 or c <= 0:
+        raise MeasurementError(f"gains are not a second-order low-pass (a = {a:g}, c = {c:g})")
 
-    omega0 = math.sqrt(c0 / c2)
-    fitted = 1 / (c0 + c1 * s + c2 * s * s)
-    residual = np.max(np.abs(fitted - gains) / np.abs(gains))
+    omega0 = (a / c) ** 0.25
+    inverse_q2 = b / math.sqrt(a * c) + 2
+    if inverse_q2 <= 0:
+        raise MeasurementError("gains peak more than any second-order low-pass can")
+    fitted = 1 / np.sqrt(a + b * u + c * u * u)
+    residual = np.max(np.abs(fitted - np.abs(gains)) / np.abs(gains))
+    cutoff_u = (-b + math.sqrt(b * b + 4 * a * c)) / (2 * c)
     return {
-        "gain": 1 / c0,
+        "gain": 1 / math.sqrt(a),
         "f0_hz": omega0 / (2 * math.pi),
-        "q": c0 / (c1 * omega0),
+        "q": 1 / math.sqrt(inverse_q2),
+        "fc_hz": math.sqrt(cutoff_u) / (2 * math.pi),
         "residual": float(residual),
     }
 
@@ -170,12 +175,20 @@ def cutoff_hz(f0_hz, q):
 
 
 def cutoff_from_tones(time, vin, vout, frequencies, start, stop, max_residual=0.02):
-    """Cutoff of a low-pass from a multitone transient, with the fit's figures."""
+    """Cutoff of a low-pass from a multitone transient, with the fit's figures.
+
+    The lowest tone must lag by less than 60 degrees and lead by less than
+    10, as a non-inverting low-pass does well below its cutoff.
+    """
+    order = np.argsort(frequencies)
+    frequencies = np.asarray(frequencies, dtype=float)[order]
     gains = tone_gains(time, vin, vout, frequencies, start, stop)
+    lowest_phase = math.degrees(np.angle(gains[0]))
+    if not -60.0 < lowest_phase < 10.0:
+        raise MeasurementError(f"lowest tone is shifted by {lowest_phase:.0f} degrees, so the output is not a low-pass of the input")
     fit = fit_lowpass(frequencies, gains)
     if fit["residual"] > max_residual:
         raise MeasurementError(f"second-order fit misses a tone by {100 * fit['residual']:.1f}%")
-    fit["fc_hz"] = cutoff_hz(fit["f0_hz"], fit["q"])
     fit["gains"] = gains
     return fit
 

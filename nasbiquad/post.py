@@ -21,7 +21,7 @@ from nasbiquad import measure
 # ----------------------------------------------------------------------------
 
 TOP_TONES_HZ = [50.0, 100.0, 150.0, 200.0, 250.0, 300.0]
-TOP_WINDOW_S = (12e-3, 32e-3)
+TOP_WINDOW_S = (14e-3, 34e-3)
 
 THD_HZ = 20.0
 THD_START_S = 20e-3
@@ -57,7 +57,7 @@ def top():
     time = column(columns, "time")
     fit = measure.cutoff_from_tones(time, column(columns, "v(in)"), column(columns, "v(out)"),
                                     TOP_TONES_HZ, *TOP_WINDOW_S)
-    emit(fc_hz=fit["fc_hz"], q=fit["q"], dc_gain=fit["gain"], fit_residual_pct=100 * fit["residual"])
+    emit(fc_hz=fit["fc_hz"], q=fit["q"], f0_hz=fit["f0_hz"], dc_gain=fit["gain"], fit_residual_pct=100 * fit["residual"])
 
 
 def thd():

@@ -39,7 +39,7 @@ XC1_21  N1 VSS  sky130_fd_pr__cap_mim_m3_1  w=17.17 l=17.17
 XC1_22  N1 VSS  sky130_fd_pr__cap_mim_m3_1  w=17.17 l=17.17
 XC1_23  N1 VSS  sky130_fd_pr__cap_mim_m3_1  w=17.17 l=17.17
 
-* C2 on OUT, 8 units, so that with the converter's 1 pF and two OTA inputs
+* C2 on OUT, 7 units, so that with the converter's 1 pF and two OTA inputs
 * (0.91 pF each) it is half of C1 with OTA2's input, for Q = 0.707
 XC2_0   OUT VSS  sky130_fd_pr__cap_mim_m3_1  w=17.17 l=17.17
 XC2_1   OUT VSS  sky130_fd_pr__cap_mim_m3_1  w=17.17 l=17.17
@@ -48,7 +48,6 @@ XC2_3   OUT VSS  sky130_fd_pr__cap_mim_m3_1  w=17.17 l=17.17
 XC2_4   OUT VSS  sky130_fd_pr__cap_mim_m3_1  w=17.17 l=17.17
 XC2_5   OUT VSS  sky130_fd_pr__cap_mim_m3_1  w=17.17 l=17.17
 XC2_6   OUT VSS  sky130_fd_pr__cap_mim_m3_1  w=17.17 l=17.17
-XC2_7   OUT VSS  sky130_fd_pr__cap_mim_m3_1  w=17.17 l=17.17
 
 * estimated wire loads, bottom plates sit on VSS
 CWN1    N1  VSS  100f
