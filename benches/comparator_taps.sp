@@ -1,3 +1,4 @@
+nasbiquad comparator bench
 * ============================================================================
 * comparator_taps.sp  comparator against the live ladder taps
 * ============================================================================

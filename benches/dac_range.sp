@@ -1,3 +1,4 @@
+nasbiquad DAC range bench
 * ============================================================================
 * dac_range.sp  tail DAC range, bank matching and leakage
 * ============================================================================

@@ -1,3 +1,4 @@
+nasbiquad engine co-simulation bench
 * ============================================================================
 * engine_cosim.sp  calibration engine in d_cosim through kit buffers
 * ============================================================================

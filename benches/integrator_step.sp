@@ -1,3 +1,4 @@
+nasbiquad integrator bench
 * ============================================================================
 * integrator_step.sp  chopped step on the replica integrator
 * ============================================================================

@@ -1,3 +1,4 @@
+nasbiquad OTA transconductance bench
 * ============================================================================
 * ota_gm.sp  OTA transconductance against tail current
 * ============================================================================

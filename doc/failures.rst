@@ -1,0 +1,106 @@
+.. ===========================================================================
+.. failures.rst  design failures met and their fixes
+.. ===========================================================================
+
+nasbiquad design failures
+=========================
+
+Each failure below was met in simulation while the first whole circuit was
+built at the typical corner. Each note gives what was seen, the cause and the
+fix. All runs are on the schematic.
+
+1 OTA and DAC
+-------------
+
+1.1 Tail current above the plan
+   The OTA needed 144.8 nA of tail for the target Gm at tt, not 120 nA. The
+   long pfet_01v8 of the kit gives a body coefficient gmb*UT/Id of 0.11 to
+   0.15, not 0.2. The DAC unit was set to 4.0 nA from the ota_gm sweep, so
+   that tt lands near code 12.
+
+1.2 Pair sources above their wells
+   With a small W/L the pair's sources sat at 0.87 to 0.93 V at ss, which
+   forward-biases the source to well junction against 0.9 V wells. The pair
+   devices were widened to 90/2 um (W/L 45), which puts the sources near
+   0.8 V at tt.
+
+1.3 Low output resistance
+   Series stacks alone gave about 10 GOhm, and longer devices did not help
+   in the kit's model. A self-cascode on every mirror output raised it to
+   about 230 GOhm.
+
+1.4 DAC logic leakage
+   Minimum-length logic inside the DAC leaked 147 nA at ff_hot. The logic
+   devices were lengthened to 1 um, which brings it to 0.2 nA.
+
+1.5 Reference ratio
+   The unit current came out 2 to 4 % off because the narrow-width effect
+   is not linear in W. The reference width was set to 4.4 um by simulation.
+
+1.6 Ringing current readings
+   Trapezoidal integration made transient tail and supply currents ring by
+   up to 30 % from step to step. Every transient that reads a current uses
+   Gear integration.
+
+2 Calibration front end
+-----------------------
+
+2.1 Kickback through the hold path
+   The gate that holds plate A on VCM at the strobe was in series with the
+   kick on VC but not on VTH. The ladder now holds an exact copy of that
+   gate, with the same gate levels and its well on VSTEP.
+
+2.2 String capacitance on VTH
+   The distributed capacitance of the string units near the VTH tap took
+   about 5 % of the kick on VTH only. A 0.5 MOhm isolation resistor between
+   the string and the VTH capacitor removes it.
+
+2.3 Latch hysteresis
+   A NAND SR latch on the StrongARM nodes loaded them unequally by its held
+   state, giving more than 1 mV of hysteresis. Inverter buffers and a NOR
+   latch replaced it.
+
+2.4 Threshold ratio
+   With k = 0.933 the top bench calibrated to code 17 and a cutoff of
+   169 Hz at tt. The replica's PMOS output mirror lags each input swap by
+   about three clock cycles, so the replica integrates about 12 % less
+   charge than Gm*T/Cr implies. k was trimmed to 12/15 = 0.800 in the
+   ladder, after which the top bench gave code 12 and 151.1 Hz. The lag
+   follows the mirror's gm/C, so its spread over corners is still to be
+   shown.
+
+3 Filter
+--------
+
+3.1 Q above 0.707
+   With C2 of 8 units the top bench gave Q = 0.73, because each OTA input
+   carries 0.91 pF (0.23 pF of well and 0.68 pF of device), and two of them
+   sit on OUT. C2 was cut to 7 units, which gives Q = 0.702.
+
+4 Engine and benches
+--------------------
+
+4.1 Reset before the first clock edge
+   Verilator starts every flop at zero and reacts only to edges, so a reset
+   that is released before the first clock edge never takes effect. Every
+   bench holds rst_n low across the first edge (50 us).
+
+4.2 Cutoff fit on complex gains
+   A second-order fit to the complex tone gains missed a tone by 8 % and
+   read Q = 0.81. The OTAs' own poles add phase lag above the cutoff that a
+   second-order model cannot hold. The fit now uses the magnitudes, and the
+   phase is checked only at the lowest tone, for the sign.
+
+4.3 Tones not settled
+   Tones that started at 7 ms left their own transient in a window from
+   12 ms and read 174 Hz where an AC run gave 169 Hz. The tones now start
+   at enable, and the window runs from 14 to 34 ms.
+
+4.4 Second loop below unity at low frequency
+   OTA2's loop gain in place rises through unity and falls again, because
+   OTA1's loop is closed around it. The phase margin is taken at every
+   falling crossing, and the worst one is reported.
+
+4.5 Long integrator bench
+   A 20 ns maximum step made integrator_step take 5 minutes. A 1 us step
+   brings it to 10 s.
