@@ -35,8 +35,12 @@ pytest:
 signoff: cosim
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" ; exit 1 ; }
 	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml) ; \
 	  echo "---- signoff run $$config ----" ; \
-	  signoff run $$config -j $(CORES) || exit 1 ; \
+	  signoff run $$config -j $(CORES) ; status=$$? ; \
+	  echo "---- bench run times, $$name ----" ; \
+	  $(PYTHON) -m nasbiquad.runtimes build/signoff/$$name ; \
+	  test $$status -eq 0 || exit $$status ; \
 	done
 
 clean:

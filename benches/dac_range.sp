@@ -99,6 +99,7 @@ while k < length(itail)
   let k = k + 1
 end
 print compliance_v
+rusage totaltime
 .endc
 
 .end

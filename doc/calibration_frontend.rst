@@ -12,8 +12,10 @@ contains three cells: the ladder (nasbiquad_ladder), the integrator
 The ladder is a res_xhigh_po string from VREF to VSS with an NMOS enable
 switch at the bottom. It gives VSTEP = 0.95 V, VCM = 0.90 V and
 VTH = VCM - k(VSTEP - VCM). Only the ratio k = R(VTH..VCM)/R(VCM..VSTEP)
-enters the calibration, so k is set by counts of one unit resistor, 14
-against 15 (k = 0.933).
+enters the calibration, so k is set by counts of one unit resistor, 12
+against 15 (k = 0.800). The replica's output mirror lags each input swap, so
+the replica integrates about 12 % less charge than Gm*T/Cr implies, and k
+was trimmed from 0.933 to 0.800 in the top bench at tt.
 
 The integrator holds Cr, 17 MIM units of 0.6 pF, between plate A (bottom
 plates) and plate B (top plates, VC). During PH1 the replica sees
@@ -102,16 +104,16 @@ substrate is added as an estimate on every bottom-plate node.
 4. Taps
 -------
 
-The ladder runs at 0.403 uA from VREF (0.48 uW) while EN is high and draws
+The ladder runs at about 0.40 uA from VREF (0.48 uW) while EN is high and draws
 nothing while EN is low. The operating point at tt is given below.
 
 =============  ============
 Node           tt
 =============  ============
-VSTEP          0.95008 V
-VCM            0.90009 V
-VTH            0.85343 V
-k              0.93335
+VSTEP          0.94869 V
+VCM            0.89841 V
+VTH            0.85820 V
+k              0.80002
 =============  ============
 
 Every node of the string was read after the operating point (1.1996 V down
@@ -143,10 +145,10 @@ Figure         tt            Expected
 =============  ============  ============
 out_p1mv       1             1
 out_m1mv       0             0
-dvth_mv        91.4          equal to dvc_mv
-dvc_mv         92.9
-k_ratio        0.93335       0.933
-vth_drift_uv   9.8
+dvth_mv        92.4          equal to dvc_mv
+dvc_mv         93.9
+k_ratio        0.80002       0.800
+vth_drift_uv   9.9
 =============  ============  ============
 
 The kick is about 0.3 pC on each input, measured as a 30 mV dip on 10.2 pF
@@ -162,9 +164,9 @@ with the replica's INP.
 ====================  ============
 Figure                tt
 ====================  ============
-vc_drop_mv            32.74
-vc_ratio              0.6544
-vc_drop_offset_mv     32.71
+vc_drop_mv            32.94
+vc_ratio              0.6548
+vc_drop_offset_mv     32.91
 vc_offset_shift_mv    -0.027
 ====================  ============
 

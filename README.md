@@ -1,0 +1,73 @@
+# nasbiquad
+
+nasbiquad is a second-order Butterworth low-pass Gm-C filter for the analog front end of an ECG patch on SKY130. It tunes its own cutoff to 150 Hz at power-up and draws under 1 uW from one 1.62 to 1.98 V supply over 0 to 70 C. It sits after the low-noise amplifier and drives the converter.
+
+Each Gm cell is a bulk-driven PMOS pair in weak inversion with series-parallel current-division mirrors (Gm = gmb/N², N = 7), after "Low Power Bulk Driven Series Parallel OTA for Low Frequency Applications" (Shivaprasad and Kulkarni, sections 2 and 4). Two such OTAs form a follower biquad with Q = sqrt(C2/C1). A replica OTA integrates a 50 mV step on Cr = sqrt(C1·C2), chopped at half time, and a successive-approximation engine sets the 5-bit tail DAC of all three OTAs from a StrongARM comparison against a threshold from the same resistor string. The code is held through power-down.
+
+## Block diagram
+
+```
+             IBIAS                 VREF
+               |                    |
+        +------+------+     +-------+--------+
+        | nasbiquad_  |     | nasbiquad_     |  VCM, VSTEP, VTH
+        | dac         |     | ladder         |-------------------+
+        +--+---+---+--+     +----------------+                   |
+     TAIL1 |   |   | TAILR                                       |
+           |   |   +-------------+                               |
+           | TAIL2               |                               |
+  IN --+---v---+    +-------+    v                               v
+       | OTA1  |-N1-| OTA2  |-+-- OUT       +-----------+   +------------+
+       +---^---+ |  +---^---+ |   | OTA R |-| integrator|-VC| comparator |-- CMP
+           |    C1      |    C2   +-------+ +-----------+   +------------+
+           +------------+-----+                  ^ RST PH1 PH2     ^ STROBE
+                                                 |                 |
+   clk, rst_n, en, cal_req, CMP --> nasbiquad_cal (SystemVerilog) --+
+                                    code[4:0] to the DAC, cal_en, done
+```
+
+## Results
+
+The table lists the figures of the first whole circuit at the typical corner (tt, 1.8 V, 27 C). Every figure comes from the schematic with estimated wire and well loads, with the engine running in d_cosim under Verilator, and names the run that made it.
+
+| Figure | Limit | Value | Run |
+|---|---|---|---|
+| Cutoff after calibration | 135 to 165 Hz | 151.1 Hz | `signoff sim signoff/nasbiquad.toml top --corner tt --samples 0` |
+| Q after calibration | | 0.702 | same run |
+| Code after calibration | | 12 (01100) | same run |
+| Calibration time, enable to done | 8 ms | 6.49 ms | same run |
+| Power, filter running, code held | 1 uW | 0.571 uW | same run |
+| Bias settling on wake-up, 2% | 2 ms | 0.342 ms | `signoff sim signoff/nasbiquad.toml wake --corner tt --samples 0` |
+| THD, 50 mVpp at 20 Hz | -40 dB | -59.8 dB | `signoff sim signoff/nasbiquad.toml thd --corner tt --samples 0` |
+| Output noise, 0.5 to 250 Hz, .noise estimate | 300 uVrms | 73.8 uVrms (27 C), 76.8 uVrms (70 C) | `signoff sim signoff/nasbiquad.toml noise --corner tt --samples 0` |
+| Least phase margin of OTA1 and OTA2 in place, codes 0 and 31 | 50 deg | 63.9 deg | `signoff sim signoff/nasbiquad.toml pm --corner tt --samples 0` |
+
+The rows of the specification at every corner and over mismatch are run by `make test` and printed by `signoff`. Rows that are not met yet are listed, with their reasons and best figures, in `signoff/pending`, which CI prints.
+
+## Set-up
+
+Two commands do all the set-up on a fresh machine. The first calibrates the filter at typical and prints the code, the calibration time and the cutoff. The second is the CI job.
+
+```
+make run
+make test
+```
+
+`make test` builds the engine's d_cosim library from source, runs the Python tests, runs `signoff run` whole on every configuration in `signoff/`, and prints `signoff/pending`. `.ci/run` installs what it needs and then calls `make test`.
+
+## Tools
+
+The project needs ngspice 45 with d_cosim and `vlnggen`, Verilator 5, GNU make, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and the design is not signed off.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `spice/` | the five leaf cells and the top level `nasbiquad_core`, one hand-written SPICE file each (the DAC is typed out by `gen_dac.py`) |
+| `rtl/` | the calibration engine, its d_cosim wrapper and the make rules that build them |
+| `tb/engine/` | the engine's self-checking bench and its model of the replica and comparator |
+| `benches/` | ngspice decks of the block and whole-circuit benches |
+| `nasbiquad/` | measurement code (cutoff, THD, phase margin, settling) and the noise bench |
+| `tests/` | tests of the measurement code, and planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes, the design review table and the design failures |
