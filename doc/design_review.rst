@@ -64,42 +64,47 @@ The table gives each finding, its severity and its fix.
 ----------
 
 The table names the test or run of this release that covers each finding, and
-the work still to come. Every run named here is at the typical corner on the
-schematic unless it says otherwise.
+the work still to come. Every run is on the schematic and is part of
+``signoff run signoff/nasbiquad.toml`` at tt, ss_cold and ff_hot unless the
+table says otherwise.
 
 +----+------------------------------------------------+-----------------------------------------------+
 | ID | Covered now                                    | Still to come                                 |
 +====+================================================+===============================================+
-| D1 | comparator_taps: the comparator through the    | comparator_taps at ss_cold, ff_hot and both   |
-|    | real ladder taps at +1 mV and -1 mV, with the  | crossings                                     |
-|    | kickback dip on VTH and VC; top: code away     |                                               |
-|    | from 00000                                     |                                               |
+| D1 | comparator_taps: the comparator through the    | The comparator misses +1 mV at ss_cold and    |
+|    | real ladder taps at +1 mV and -1 mV, with the  | -1 mV at ff_hot (listed as pending); the      |
+|    | kickback dip on VTH and VC; code_in_range:     | crossings                                     |
+|    | top's code off both ends of the DAC            |                                               |
 +----+------------------------------------------------+-----------------------------------------------+
-| D2 | top starts from discharged nodes (supplies,    | top at every corner, cutoff_sigma over 30     |
-|    | taps and capacitors at 0 V); integrator_step   | seeds                                         |
-|    | with a 5 mV offset in the replica's input      |                                               |
+| D2 | top starts from discharged nodes (supplies,    | the crossings                                 |
+|    | taps and capacitors at 0 V); integrator_step   |                                               |
+|    | with a 5 mV offset in the replica's input;     |                                               |
+|    | cutoff_sigma over 30 seeds at tt               |                                               |
 +----+------------------------------------------------+-----------------------------------------------+
-| D3 | Nothing is held, so no droop test applies; the | top at ff_hot and at the fast, hot,           |
-|    | fix is in the integrator's topology            | low-supply crossing                           |
+| D3 | No node is held, so there is nothing to droop; | top at the fast, hot, low-supply crossing     |
+|    | top at ff_hot (70 C)                           |                                               |
 +----+------------------------------------------------+-----------------------------------------------+
-| D4 | ota_gm: Gm against tail current at tt,         | top's code at every corner and both crossings |
-|    | ss_cold and ff_hot, recorded in the OTA note;  |                                               |
-|    | dac_range: tail at codes 0, 12 and 31          |                                               |
+| D4 | ota_gm: Gm against tail current at tt, ss_cold | top's code at both crossings                  |
+|    | and ff_hot, recorded in the OTA note;          |                                               |
+|    | dac_range: tail at codes 0, 12 and 31;         |                                               |
+|    | code_in_range at every corner                  |                                               |
 +----+------------------------------------------------+-----------------------------------------------+
-| D5 | engine_bench: stale code, abort, en high at    | engine reset test in Icarus                   |
-|    | reset, cal_req during calibration, stopped     |                                               |
-|    | clock, true codes 00000 and 11111              |                                               |
+| D5 | engine_bench (Verilator, no corners): stale    | engine reset test in Icarus                   |
+|    | code, abort, en high at reset, cal_req during  |                                               |
+|    | calibration, stopped clock, true codes 00000   |                                               |
+|    | and 11111                                      |                                               |
 +----+------------------------------------------------+-----------------------------------------------+
 | D6 | top, thd, noise and pm all load OUT with 1 pF; | model of loads over corners                   |
 |    | top prints Q from the same fit as the cutoff   |                                               |
 +----+------------------------------------------------+-----------------------------------------------+
 | D7 | top, thd and wake stop their clock at 9 ms;    | none                                          |
 |    | engine_bench holds the code with the clock     |                                               |
-|    | stopped; CI prints each bench's run time       |                                               |
+|    | stopped; CI prints the ngspice time of every   |                                               |
+|    | bench run                                      |                                               |
 +----+------------------------------------------------+-----------------------------------------------+
 | D8 | pm: Tian probe in each filter OTA's feedback   | pm on the extracted OTA                       |
 |    | wire at code 0 and code 31                     |                                               |
 +----+------------------------------------------------+-----------------------------------------------+
-| D9 | noise: .noise at the calibrated code, 0.5 to   | noise at 70 C is run by the locked row; the   |
-|    | 250 Hz                                         | model's noise budget                          |
+| D9 | noise: .noise at the calibrated code, 0.5 to   | the model's noise budget                      |
+|    | 250 Hz, at 27 C and 70 C                       |                                               |
 +----+------------------------------------------------+-----------------------------------------------+

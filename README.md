@@ -28,21 +28,31 @@ Each Gm cell is a bulk-driven PMOS pair in weak inversion with series-parallel c
 
 ## Results
 
-The table lists the figures of the first whole circuit at the typical corner (tt, 1.8 V, 27 C). Every figure comes from the schematic with estimated wire and well loads, with the engine running in d_cosim under Verilator, and names the run that made it.
+The first table lists the figures at the typical corner (tt, 1.8 V, 27 C), from `signoff sim signoff/nasbiquad.toml BENCH --corner tt --samples 0` for the bench named in the last column. Every figure in this section comes from the schematic with estimated wire and well loads, with the engine running in d_cosim under Verilator.
 
-| Figure | Limit | Value | Run |
+| Figure | Limit | Value | Bench |
 |---|---|---|---|
-| Cutoff after calibration | 135 to 165 Hz | 151.1 Hz | `signoff sim signoff/nasbiquad.toml top --corner tt --samples 0` |
-| Q after calibration | | 0.702 | same run |
-| Code after calibration | | 12 (01100) | same run |
-| Calibration time, enable to done | 8 ms | 6.49 ms | same run |
-| Power, filter running, code held | 1 uW | 0.571 uW | same run |
-| Bias settling on wake-up, 2% | 2 ms | 0.342 ms | `signoff sim signoff/nasbiquad.toml wake --corner tt --samples 0` |
-| THD, 50 mVpp at 20 Hz | -40 dB | -59.8 dB | `signoff sim signoff/nasbiquad.toml thd --corner tt --samples 0` |
-| Output noise, 0.5 to 250 Hz, .noise estimate | 300 uVrms | 73.8 uVrms (27 C), 76.8 uVrms (70 C) | `signoff sim signoff/nasbiquad.toml noise --corner tt --samples 0` |
-| Least phase margin of OTA1 and OTA2 in place, codes 0 and 31 | 50 deg | 63.9 deg | `signoff sim signoff/nasbiquad.toml pm --corner tt --samples 0` |
+| Cutoff after calibration | 135 to 165 Hz | 151.1 Hz | top |
+| Q after calibration | | 0.702 | top |
+| Code after calibration | | 12 (01100) | top |
+| Calibration time, enable to done | 8 ms | 6.49 ms | top |
+| Power, filter running, code held | 1 uW | 0.571 uW | top |
+| Bias settling on wake-up, to 2% | 2 ms | 0.342 ms | wake |
+| THD, 50 mVpp at 20 Hz | -40 dB | -59.8 dB | thd |
+| Output noise, 0.5 to 250 Hz, .noise estimate | 300 uVrms | 73.8 uVrms (27 C), 76.8 uVrms (70 C) | noise |
 
-The rows of the specification at every corner and over mismatch are run by `make test` and printed by `signoff`. Rows that are not met yet are listed, with their reasons and best figures, in `signoff/pending`, which CI prints.
+The second table lists the worst figure of each row over the corners of the specification, from one whole `signoff run signoff/nasbiquad.toml` (tt, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C, and 30 fixed-seed mismatch samples at tt).
+
+| Row | Limit | Worst value | Where |
+|---|---|---|---|
+| Cutoff at every corner | 135 to 165 Hz | 138.8 Hz (151.1 tt, 154.6 ff_hot) | ss_cold |
+| Cutoff sigma over mean, 30 samples | 4% | 1.76% | tt |
+| Calibration time | 8 ms | 6.49 ms | every corner |
+| Bias settling on wake-up | 2 ms | 0.343 ms | ss_cold |
+| THD, 50 mVpp at 20 Hz | -40 dB | -58.2 dB (-61.8 ff_hot) | ss_cold |
+| Least phase margin of OTA1 and OTA2 in place, codes 0 and 31 | 50 deg | 64.5 deg | ff_hot |
+
+The comparator does not yet resolve 1 mV through the ladder taps at ss_cold and ff_hot, although the calibrated cutoff holds at both corners. That row, the model of errors and noise, the engine's reset test and flow, and the OTA's layout stand in `signoff/pending`, which CI prints with the reason for each.
 
 ## Set-up
 
