@@ -130,7 +130,8 @@ junction is forward biased. The replica is unbiased at that time.
 
 Both testbenches start from discharged nodes, with VREF at 1.2 V through
 1 kOhm and every engine signal through a sky130_fd_sc_hd__buf_1. The
-figures were made at tt with the following commands.
+figures come from the schematic and were made at tt with the following
+commands.
 
 ::
 

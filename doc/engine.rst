@@ -228,7 +228,8 @@ bits of the held code at a calibration start. It leaves the first calibration
 after reset correct and must make engine_bench fail.
 
 The results of the runs made so far are given below. The engine bench has no
-corners, and engine_cosim was run at tt only.
+corners. engine_cosim runs on the schematic of the kit's buffer cells, at tt
+below and at every corner in the sign-off run, with the same code and time.
 
 +-------------------------------------------------+-----------------------------+
 | Run                                             | Result                      |
@@ -250,6 +251,7 @@ corners, and engine_cosim was run at tt only.
 cal_ms includes the 56 us from en to the start edge, because rst_n is held
 past the first clock edge. The engine itself takes 212 cycles.
 
-Not run yet: the Icarus reset test (engine_reset), the stock OpenROAD flow at
-the slow and fast corners (engine_flow), and the engine inside the whole
-circuit (top bench). No slack or area figure exists yet.
+The engine also runs inside the whole circuit in the top, thd, wake and noise
+benches. Not run yet: the Icarus reset test (engine_reset) and the stock
+OpenROAD flow at the slow and fast corners (engine_flow). No slack or area
+figure exists yet.

@@ -204,6 +204,8 @@ seeds (1 to 20) of the PDK's tt_mm models in ngspice directly, and the
 capacitances and the wake-up transient from separate ngspice runs at tt. The
 wake-up was run with Gear integration, because trapezoidal integration makes
 the supply and tail currents ring by up to 30 % from one step to the next.
+Those separate runs used scratch decks that are not committed, so CI does not
+repeat them. The OTA's loop in the filter is measured by the pm bench, and the
+DAC's wake-up in place by the wake bench, at every corner.
 
-Not run: the OTA in the filter loop (phase margin), .noise of the OTA, the
-DAC wake-up at ss_cold and ff_hot, and mismatch at the slow and fast corners.
+Not run: .noise of the OTA alone and mismatch at the slow and fast corners.
