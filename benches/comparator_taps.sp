@@ -77,7 +77,6 @@ tran 1u 1037.6u uic
 meas tran cmp_m   find v(cmp)   at=1037u
 let out_m1mv = cmp_m gt 0.5*$vdd_half
 print out_m1mv
-rusage totaltime
 .endc
 
 .end

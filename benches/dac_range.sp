@@ -99,7 +99,6 @@ while k < length(itail)
   let k = k + 1
 end
 print compliance_v
-rusage totaltime
 .endc
 
 .end

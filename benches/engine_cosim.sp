@@ -90,7 +90,6 @@ let code   = code + 4 * (v(B2)[last] gt half) + 2 * (v(B1)[last] gt half)
 let code   = code + (v(B0)[last] gt half)
 let done   = v(DONE)[last] gt half
 print cal_ms code done
-rusage totaltime
 .endc
 
 .end

@@ -73,7 +73,6 @@ meas tran vcm_b find v(vcm) at=2044.672u
 let vc_drop_offset_mv = 1000*(vcm_b - vc_b)
 let vc_offset_shift_mv = vc_drop_offset_mv - $drop_clean
 print vc_drop_offset_mv vc_offset_shift_mv
-rusage totaltime
 .endc
 
 .end

@@ -90,7 +90,6 @@ dc vout 0.85 0.95 0.05
 let rout_gohm = -0.1/(i(vout)[2] - i(vout)[0])*1e-9
 let gain_160n = rout_gohm*$gm_at_160n
 print rout_gohm gain_160n
-rusage totaltime
 .endc
 
 .end

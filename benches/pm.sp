@@ -82,6 +82,5 @@ let ota2_code0_i  = i(v.xc0l2.vp2)
 let ota1_code31_i = i(v.xc31l1.vp1)
 let ota2_code31_i = i(v.xc31l2.vp2)
 wrdata pm2.dat ota1_code0 ota1_code0_i ota2_code0 ota2_code0_i ota1_code31 ota1_code31_i ota2_code31 ota2_code31_i
-rusage totaltime
 .endc
 .end

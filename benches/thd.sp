@@ -41,6 +41,5 @@ print done
 set wr_singlescale
 set wr_vecnames
 wrdata thd.dat v(out)
-rusage totaltime
 .endc
 .end

@@ -63,6 +63,5 @@ print cal_ms code done p_uw
 set wr_singlescale
 set wr_vecnames
 wrdata top.dat v(in) v(out)
-rusage totaltime
 .endc
 .end

@@ -46,6 +46,5 @@ let tail2 = xbq:tail2#branch
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(en) v(vdd) tail1 tail2
-rusage totaltime
 .endc
 .end

@@ -31,10 +31,15 @@ also held on VCM whenever neither phase runs, so the replica output never
 rails between steps. Every switch is a transmission gate, and the gate
 drives are made inside the cell from the 0/VDD phases.
 
-The comparator is an NMOS-input StrongARM latch with inverters and a NOR SR
-latch. OUT is 1 when INP (VC) is above INN (VTH) at the strobe and holds
-until the next strobe. With CLK low the tail is off and every node is
-precharged, so no static current flows.
+The comparator is a clocked latch with an NMOS input pair, cascodes between
+the pair's drains and a PMOS cross-coupled latch, inverters and a NOR SR
+latch. The cascodes hold the pair's drains near 1.1 V while the latch nodes
+fall, so the latch swing does not reach the pair's gates before the
+decision, and a current-limited tail (about 0.8 uA) keeps the pair near weak
+inversion, where its gate charge is least. OUT is 1 when INP (VC) is above
+INN (VTH) at the strobe and holds until the next strobe. With CLK low the
+tail is off and every node is precharged, so no static current flows apart
+from leakage.
 
 The strobe kick is made common mode (design review finding D1). VTH carries
 17 MIM units to VCM in the same orientation as Cr, reaching VCM through an
@@ -91,9 +96,10 @@ VTH capacitor              17 MIM units           copy of Cr
 Cr                         17 MIM units           10.2 pF
 Plate A hold gate          nfet + pfet 2 / 0.15   kick path, copied in the ladder
 Other switches             nfet + pfet 0.42/0.15  charge injection and leakage
-Comparator input pair      nfet 20 / 6            120 um2, 0.43 mV sigma of Vt offset
-Comparator tail            nfet 0.42 / 8          spreads the kick over 80 ns
-Latch                      nfet, pfet 2 / 1       latch offset
+Comparator input pair      nfet 40 / 3            120 um2, 0.43 mV sigma of Vt offset
+Comparator tail            4 x nfet 0.42 / 8      current limit near 0.8 uA
+Comparator cascodes        nfet 2 / 0.5           keep the latch swing off the pair
+Comparator latch           pfet 4 / 2             0.2 mV of latch offset at the input
 =========================  =====================  ================================================
 
 A MIM unit is sky130_fd_pr__cap_mim_m3_1 with w = l = 17.17, which the
@@ -135,27 +141,27 @@ commands.
 
 ::
 
-    signoff sim signoff/nasbiquad.toml comparator_taps --corner tt -j 1
-    signoff sim signoff/nasbiquad.toml integrator_step --corner tt -j 1
+    signoff sim signoff/nasbiquad.toml comparator_taps --corner tt,ss_cold,ff_hot --samples 0
+    signoff sim signoff/nasbiquad.toml integrator_step --corner tt --samples 0
 
 The comparator_taps testbench holds the integrator idle, drives VC to
 VTH + 1 mV and VTH - 1 mV through 2 MOhm and strobes once for each sign.
 
-=============  ============  ============
-Figure         tt            Expected
-=============  ============  ============
-out_p1mv       1             1
-out_m1mv       0             0
-dvth_mv        92.4          equal to dvc_mv
-dvc_mv         93.9
-k_ratio        0.80002       0.800
-vth_drift_uv   9.9
-=============  ============  ============
+=============  ========  ========  ========  ==============
+Figure         tt        ss_cold   ff_hot    Expected
+=============  ========  ========  ========  ==============
+out_p1mv       1         1         1         1
+out_m1mv       0         0         0         0
+dvth_mv        24.4      24.0      27.7      equal to dvc_mv
+dvc_mv         27.7      25.8      31.7
+k_ratio        0.800     0.800     0.800     0.800
+vth_drift_uv   10.0      61.2      0.4
+=============  ========  ========  ========  ==============
 
-The kick is about 0.3 pC on each input, measured as a 30 mV dip on 10.2 pF
-to ground. Most of the dip is common mode, because VCM itself takes both
-kicks. During the decision the difference between VC and VTH stays within
-0.3 mV of its starting value.
+The strobe dips VC and VTH by 24 to 32 mV. Most of the dip is common mode,
+because VCM itself takes both kicks. VC and VTH do not recover alike, since
+VTH returns through the 0.5 MOhm isolation resistor and VC does not, so the
+difference drifts by about 0.3 mV per us after the strobe.
 
 The integrator_step testbench runs the engine timing (32 cycles of settling,
 RST for 2, PH1 for 16, PH2 for 16) on the replica OTA with a 120 nA tail
@@ -165,9 +171,9 @@ with the replica's INP.
 ====================  ============
 Figure                tt
 ====================  ============
-vc_drop_mv            32.94
-vc_ratio              0.6548
-vc_drop_offset_mv     32.91
+vc_drop_mv            32.92
+vc_ratio              0.6544
+vc_drop_offset_mv     32.89
 vc_offset_shift_mv    -0.027
 ====================  ============
 
@@ -181,7 +187,7 @@ The connections of the front end are summarised below.
 
 ::
 
-    VREF --R(75 u)-- VSTEP --R(15 u)-- VCM --R(14 u)-- vths --R(256 u)-- EN switch -- VSS
+    VREF --R(75 u)-- VSTEP --R(15 u)-- VCM --R(12 u)-- vths --R(256 u)-- EN switch -- VSS
                                                         |
                                                       0.5 MOhm
                                                         |
@@ -197,15 +203,14 @@ The connections of the front end are summarised below.
 7. Status
 ---------
 
-Only the typical corner was run, with mismatch off. The corners, the
-crossings and a mismatch run of either testbench were not run. The switch
-leakage was not measured, and neither was the comparator offset. The
-0.43 mV figure is the pair's threshold mismatch alone.
+The corners tt, ss_cold and ff_hot were run with mismatch off. The crossings
+and a mismatch run of either testbench were not run. The switch leakage was
+not measured, and neither was the comparator offset. The 0.47 mV figure is an
+estimate from the pair's and the latch's threshold mismatch.
 
-The comparator decision at 1 mV is close to its limit. After the latch
-starts to move, the side that wins draws more gate charge from its input,
-which moves that input by several millivolts against the decision. Other
-tail and latch sizes tried at the typical corner reversed one of the two
-1 mV decisions, and so did the chosen sizes under a different integration
-method. The SR latch can also start from a metastable midpoint after
-power-up until the first strobe.
+The comparator's margin at ff_hot is under 0.5 mV. In a scratch run at
+ff_hot, +0.5 mV read 0, so a systematic offset of 0.5 to 1 mV toward 0
+remains there. The latch nodes fall together for a while before they part,
+which makes the decision slow. The SR latch powers up undefined until the
+first strobe, so at each corner one sign of the testbench only shows that
+the output does not flip the wrong way.

@@ -71,9 +71,9 @@ table says otherwise.
 +----+------------------------------------------------+-----------------------------------------------+
 | ID | Covered now                                    | Still to come                                 |
 +====+================================================+===============================================+
-| D1 | comparator_taps: the comparator through the    | The comparator misses +1 mV at ss_cold and    |
-|    | real ladder taps at +1 mV and -1 mV, with the  | -1 mV at ff_hot (listed as pending); the      |
-|    | kickback dip on VTH and VC; code_in_range:     | crossings                                     |
+| D1 | comparator_taps: the comparator through the    | the crossings and a mismatch run; the margin  |
+|    | real ladder taps at +1 mV and -1 mV, with the  | at ff_hot is under 0.5 mV                     |
+|    | kickback dip on VTH and VC; code_in_range:     |                                               |
 |    | top's code off both ends of the DAC            |                                               |
 +----+------------------------------------------------+-----------------------------------------------+
 | D2 | top starts from discharged nodes (supplies,    | the crossings                                 |

@@ -104,3 +104,24 @@ fix. All runs are on the schematic.
 4.5 Long integrator bench
    A 20 ns maximum step made integrator_step take 5 minutes. A 1 us step
    brings it to 10 s.
+
+2.5 Comparator at the corners
+   The StrongARM comparator read 0 for VC 1 mV above VTH at ss_cold and 1
+   for 1 mV below at ff_hot. Its 92 mV common-mode dip at the strobe turned
+   into about 2.6 % of differential error through the unlike VC and VTH
+   networks, and the top bench at ss_cold calibrated to code 14 and
+   138.8 Hz. Cascodes between the pair's drains and the latch and a tail
+   limited to about 0.8 uA cut the dip to 24 to 32 mV. Both 1 mV decisions
+   are then right at every corner, and the top bench gives codes 13, 18 and
+   8 and cutoffs of 154.7, 151.6 and 154.6 Hz at tt, ss_cold and ff_hot.
+
+2.6 Comparator tail model limit
+   A tail of 20 um long devices stopped ngspice at ss with "Fatal: Pclm is
+   not positive" (w = 0.42). The tail is a stack of four 8 um devices.
+
+2.7 Clock coupling into the comparator
+   A long tail device gated by CLK lifted the tail above the pair's gates at
+   the clock edge, and cascode gates on VDD let the pair's drains float up
+   to 2.5 V as the pair turned on. The tail is a limiter with its gates on
+   VDD above a short switch, and the cascodes have a clocked bias of about
+   1.5 V from two diodes with a short feed.

@@ -44,7 +44,6 @@ meas tran vb4   find v(b4) at=7.1m
 let done = vdone gt half
 let code = (vb0 gt half) + 2 * (vb1 gt half) + 4 * (vb2 gt half) + 8 * (vb3 gt half) + 16 * (vb4 gt half)
 print done code
-rusage totaltime
 .endc
 .end
 """
@@ -73,7 +72,6 @@ run
 setplot noise2
 let vn_uvrms = onoise_total * 1e6
 print vn_uvrms
-rusage totaltime
 .endc
 .end
 """

@@ -1,28 +1,28 @@
 # ============================================================================
-# runtimes.py  ngspice time of every bench run of a sign-off
+# runtimes.py  wall time of every bench run of a sign-off
 # ============================================================================
-"""Prints the ngspice analysis time of each run under a sign-off folder.
+"""Prints the wall time of each bench run under a sign-off folder.
 
-Each deck ends with `rusage totaltime`, which ngspice writes to the run's
-log. A run folder whose logs hold no such line is printed as such.
+A run starts when signoff writes its deck or header into the run folder and
+ends with the last log written there, so the time is read from the folder's
+file times. It includes the post script, and for command benches every
+ngspice run of the command.
 """
 
 import glob
 import os
-import re
 import sys
 
-PATTERN = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
+START_FILES = ("run.sp", "header.spice", "cells.spice")
 
 
 def run_seconds(folder):
-    total = None
-    for log in sorted(glob.glob(os.path.join(folder, "*.log"))):
-        with open(log, errors="replace") as handle:
-            found = PATTERN.findall(handle.read())
-        if found:
-            total = (total or 0.0) + float(found[-1])
-    return total
+    starts = [os.path.getmtime(os.path.join(folder, name))
+              for name in START_FILES if os.path.exists(os.path.join(folder, name))]
+    logs = [os.path.getmtime(path) for path in glob.glob(os.path.join(folder, "*.log"))]
+    if not starts or not logs:
+        return None
+    return max(logs) - min(starts)
 
 
 def main(argv):
@@ -33,11 +33,11 @@ def main(argv):
     if not runs:
         print(f"no bench runs under {argv[1]}/spec", file=sys.stderr)
         return 1
-    print(f"{'bench':<18} {'run':<22} {'ngspice s':>10}")
+    print(f"{'bench':<18} {'run':<22} {'wall s':>8}")
     for folder in runs:
         bench, run = folder.split(os.sep)[-2:]
         seconds = run_seconds(folder)
-        shown = f"{seconds:10.1f}" if seconds is not None else "  no ngspice time in its logs"
+        shown = f"{seconds:8.1f}" if seconds is not None else "  no deck or log in the run folder"
         print(f"{bench:<18} {run:<22} {shown}")
     return 0
 
