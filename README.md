@@ -28,31 +28,22 @@ Each Gm cell is a bulk-driven PMOS pair in weak inversion with series-parallel c
 
 ## Results
 
-The first table lists the figures at the typical corner (tt, 1.8 V, 27 C), from `signoff sim signoff/nasbiquad.toml BENCH --corner tt --samples 0` for the bench named in the last column. Every figure in this section comes from the schematic with estimated wire and well loads, with the engine running in d_cosim under Verilator.
+The table lists the figures of one whole `signoff run signoff/nasbiquad.toml` (the run that `make test` makes) at the corners of the specification: tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C, and 30 fixed-seed mismatch samples at tt. Every figure comes from the schematic, with estimated wire and well loads, the kit's buffer cells on every logic line and the engine running in d_cosim under Verilator.
 
-| Figure | Limit | Value | Bench |
-|---|---|---|---|
-| Cutoff after calibration | 135 to 165 Hz | 151.1 Hz | top |
-| Q after calibration | | 0.702 | top |
-| Code after calibration | | 12 (01100) | top |
-| Calibration time, enable to done | 8 ms | 6.49 ms | top |
-| Power, filter running, code held | 1 uW | 0.571 uW | top |
-| Bias settling on wake-up, to 2% | 2 ms | 0.342 ms | wake |
-| THD, 50 mVpp at 20 Hz | -40 dB | -59.8 dB | thd |
-| Output noise, 0.5 to 250 Hz, .noise estimate | 300 uVrms | 73.8 uVrms (27 C), 76.8 uVrms (70 C) | noise |
+| Figure | Limit | tt | Worst over the corners | Bench |
+|---|---|---|---|---|
+| Cutoff after calibration | 135 to 165 Hz | 154.7 Hz | 151.6 Hz (ss_cold) to 154.7 Hz | top |
+| Cutoff sigma over mean, 30 samples | 4% | 1.95% | | top |
+| Code after calibration | 1 to 30 (project row) | 13 | 18 (ss_cold), 8 (ff_hot) | top |
+| Q after calibration | | 0.702 | 0.686 (ss_cold), 0.718 (ff_hot) | top |
+| Calibration time, enable to done | 8 ms | 6.49 ms | 6.49 ms | top |
+| Power, filter running, code held | 1 uW at tt | 0.586 uW | 0.776 uW (ff_hot, not a row) | top |
+| Bias settling on wake-up, to 2% | 2 ms | 0.342 ms | 0.352 ms (ss_cold) | wake |
+| THD, 50 mVpp at 20 Hz | -40 dB at ss_cold and ff_hot | | -59.0 dB (ss_cold), -61.8 dB (ff_hot) | thd |
+| Output noise, 0.5 to 250 Hz, .noise estimate | 300 uVrms at tt | 73.4 uVrms (27 C) | 76.4 uVrms (70 C) | noise |
+| Least phase margin of OTA1 and OTA2 in place, codes 0 and 31 | 50 deg | 65.4 deg | 64.5 deg (ff_hot) | pm |
 
-The second table lists the worst figure of each row over the corners of the specification, from one whole `signoff run signoff/nasbiquad.toml` (tt, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C, and 30 fixed-seed mismatch samples at tt).
-
-| Row | Limit | Worst value | Where |
-|---|---|---|---|
-| Cutoff at every corner | 135 to 165 Hz | 138.8 Hz (151.1 tt, 154.6 ff_hot) | ss_cold |
-| Cutoff sigma over mean, 30 samples | 4% | 1.76% | tt |
-| Calibration time | 8 ms | 6.49 ms | every corner |
-| Bias settling on wake-up | 2 ms | 0.343 ms | ss_cold |
-| THD, 50 mVpp at 20 Hz | -40 dB | -58.2 dB (-61.8 ff_hot) | ss_cold |
-| Least phase margin of OTA1 and OTA2 in place, codes 0 and 31 | 50 deg | 64.5 deg | ff_hot |
-
-The model of errors and noise, the engine's reset test and flow, and the OTA's layout are not built yet. They stand in `signoff/pending`, which CI prints with the reason for each.
+`make run` repeats the top bench at tt alone. The model of errors and noise, the engine's reset test and flow, and the OTA's layout are not built yet. They stand in `signoff/pending`, which CI prints with the reason for each.
 
 ## Set-up
 
