@@ -156,12 +156,13 @@ def fit_lowpass(frequencies, gains):
         raise MeasurementError("gains peak more than any second-order low-pass can")
     fitted = 1 / np.sqrt(a + b * u + c * u * u)
     residual = np.max(np.abs(fitted - np.abs(gains)) / np.abs(gains))
-    cutoff_u = (-b + math.sqrt(b * b + 4 * a * c)) / (2 * c)
+    f0_hz = omega0 / (2 * math.pi)
+    q = 1 / math.sqrt(inverse_q2)
     return {
         "gain": 1 / math.sqrt(a),
-        "f0_hz": omega0 / (2 * math.pi),
-        "q": 1 / math.sqrt(inverse_q2),
-        "fc_hz": math.sqrt(cutoff_u) / (2 * math.pi),
+        "f0_hz": f0_hz,
+        "q": q,
+        "fc_hz": cutoff_hz(f0_hz, q),
         "residual": float(residual),
     }
 

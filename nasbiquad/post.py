@@ -8,7 +8,6 @@ its figures as "name = number". Any measurement error ends the script with
 a non-zero status and no figure.
 """
 
-import math
 import os
 import sys
 
