@@ -211,6 +211,22 @@ module nasbiquad_cal_tb;
     check({name, "_cal_en"}, cal_en == 1'b0, "cal_en still high after done");
   endtask
 
+  // A cal_req pulse with a new true code must reload 10000 at once and
+  // calibrate again in exactly CAL_CYCLES edges counted from the pulse.
+  task automatic recalibrate_on_request(input string name, input real target,
+                                        input logic [4:0] want_code);
+    int elapsed;
+    true_code = target;
+    pulse_cal_req();
+    check({name, "_restart_load"}, code == 5'b10000 && cal_en && !done,
+          $sformatf("after cal_req code %s cal_en %b done %b", bits(code), cal_en, done));
+    wait_done(elapsed);
+    check({name, "_code"}, code == want_code,
+          $sformatf("ended at %s, want %s", bits(code), bits(want_code)));
+    check({name, "_cycles"}, elapsed + 1 == CAL_CYCLES,
+          $sformatf("cal_req to done took %0d cycles", elapsed + 1));
+  endtask
+
   // --------------------------------------------------------------------------
   // Cases
   // --------------------------------------------------------------------------
@@ -244,15 +260,7 @@ module nasbiquad_cal_tb;
     reset_engine();
     calibrate("stale_first", 12.5, 5'b01100);
     cycles(10);
-    true_code = 21.5;
-    pulse_cal_req();
-    check("stale_restart_load", code == 5'b10000 && cal_en && !done,
-          $sformatf("after cal_req code %s cal_en %b done %b", bits(code), cal_en, done));
-    wait_done(elapsed);
-    check("stale_code", code == 5'b10101,
-          $sformatf("recalibration ended at %s, want 10101", bits(code)));
-    check("stale_cycles", elapsed == CAL_CYCLES - 1,
-          $sformatf("cal_req to done took %0d cycles after the restart edge", elapsed + 1));
+    recalibrate_on_request("stale", 21.5, 5'b10101);
 
     // abort by en
     reset_engine();
@@ -287,15 +295,7 @@ module nasbiquad_cal_tb;
     true_code = 9.5;
     en = 1'b1;
     cycles(150);
-    true_code = 26.5;
-    pulse_cal_req();
-    check("req_mid_restart_load", code == 5'b10000 && cal_en && !done,
-          $sformatf("after cal_req code %s cal_en %b done %b", bits(code), cal_en, done));
-    wait_done(elapsed);
-    check("req_mid_code", code == 5'b11010,
-          $sformatf("ended at %s, want 11010", bits(code)));
-    check("req_mid_cycles", elapsed + 1 == CAL_CYCLES,
-          $sformatf("cal_req to done took %0d cycles", elapsed + 1));
+    recalibrate_on_request("req_mid", 26.5, 5'b11010);
 
     // stopped clock after done
     reset_engine();
