@@ -92,10 +92,11 @@ def resample(time, signal, start, stop, points):
 # ----------------------------------------------------------------------------
 
 def phasors(time, signal, frequencies, start, stop, points=8192):
-    """Complex amplitude of each tone by least squares over the window.
+    """Complex amplitude A*exp(j*phi) of each tone A*sin(2*pi*f*t + phi).
 
-    The fit holds a constant term and a sine and cosine for each tone, so
-    the tones need not be exact bins of the window.
+    The amplitudes come from a least-squares fit over the window of a
+    constant term and a sine and cosine for each tone, so the tones need not
+    be exact bins of the window.
     """
     frequencies = np.asarray(frequencies, dtype=float)
     if frequencies.size == 0 or np.any(frequencies <= 0):
@@ -112,7 +113,7 @@ def phasors(time, signal, frequencies, start, stop, points=8192):
         raise MeasurementError("tones cannot be told apart in this window")
     cosine = coefficients[1::2]
     sine = coefficients[2::2]
-    return cosine - 1j * sine
+    return sine + 1j * cosine
 
 
 def tone_gains(time, vin, vout, frequencies, start, stop):

@@ -62,6 +62,14 @@ def test_cutoff_reads_q_and_gain():
     assert fit["fc_hz"] == pytest.approx(measure.cutoff_hz(140.0, 0.9), rel=2e-3)
 
 
+def test_phasor_is_amplitude_and_phase_of_a_sine():
+    time = np.linspace(0.0, 0.04, 20001)
+    signal = 0.9 + 3e-3 * np.sin(2 * math.pi * 100.0 * time + 0.6)
+    phasor = measure.phasors(time, signal, [100.0], 0.0, 0.04)[0]
+    assert abs(phasor) == pytest.approx(3e-3, rel=1e-4)
+    assert np.angle(phasor) == pytest.approx(0.6, abs=1e-3)
+
+
 def test_swapped_input_and_output_fails():
     time, vin, vout = multitone(150.0, 1 / math.sqrt(2))
     with pytest.raises(MeasurementError):
