@@ -72,39 +72,6 @@ xpb1 po   pg   VDD  VDD  sky130_fd_pr__pfet_01v8 w=6    l=20   ad=1.74  as=1.74 
 xpb2 oc   pg   po   VDD  sky130_fd_pr__pfet_01v8 w=6    l=20   ad=1.74  as=1.74  pd=12.58 ps=12.58
 xpb3 OUT  pg   oc   VDD  sky130_fd_pr__pfet_01v8 w=12   l=2    ad=3.48  as=3.48  pd=24.58 ps=24.58
 
-* ----------------------------------------------------------------------------
-* Estimated parasitics
-* ----------------------------------------------------------------------------
-* Input n-wells to substrate, one well per device, each about 5 x 92 um
-* (460 um2, 194 um of edge). The n-well diode of the PDK gives 0.092 fF/um2
-* and 0.58 fF/um at zero bias, so about 115 fF each at 0.9 V reverse bias.
-cwp1 INP  VSS  115f
-cwp2 INP  VSS  115f
-cwn1 INN  VSS  115f
-cwn2 INN  VSS  115f
-
-* wire loads, estimates
-cw1  TAIL VSS  10f
-cw2  dp   VSS  8f
-cw3  dn   VSS  8f
-cw4  pg   VSS  5f
-cw5  pm   VSS  1f
-cw6  po   VSS  1f
-cw7  sa1  VSS  1f
-cw8  sa2  VSS  1f
-cw9  sa3  VSS  1f
-cw10 sa4  VSS  1f
-cw11 sa5  VSS  1f
-cw12 sa6  VSS  1f
-cw13 sb1  VSS  1f
-cw14 sb2  VSS  1f
-cw15 sb3  VSS  1f
-cw16 sb4  VSS  1f
-cw17 sb5  VSS  1f
-cw18 sb6  VSS  1f
-cw19 sa0  VSS  1f
-cw20 sb0  VSS  1f
-cw21 pc   VSS  1f
-cw22 oc   VSS  1f
+* The well and wire loads come from the extracted layout.
 
 .ends nasbiquad_ota
