@@ -6,11 +6,13 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES    := $(shell nproc)
 
-.PHONY: all run test pytest signoff clean
+.PHONY: all run test pytest signoff fc-code clean
 
 all: cosim
 
 include rtl/engine.mk
+include layout/layout.mk
+include crossings/crossings.mk
 
 # ----------------------------------------------------------------------------
 # Calibrate at typical
@@ -18,6 +20,30 @@ include rtl/engine.mk
 
 run: cosim
 	signoff sim signoff/nasbiquad.toml top --corner tt --out build/run
+
+# ----------------------------------------------------------------------------
+# Cutoff against code at the three corners
+# ----------------------------------------------------------------------------
+# AC sweep of the biquad at every code, outside CI. A corner whose run fails
+# or prints fewer than 32 cutoffs stops the target.
+
+FC_CORNERS := tt ss_cold ff_hot
+
+fc-code: cosim
+	@mkdir -p build/fc_code
+	@for corner in $(FC_CORNERS); do \
+	  signoff sim signoff/nasbiquad.toml fc_code --corner $$corner -j 1 \
+	    --out build/fc_code/$$corner > build/fc_code/$$corner.log 2>&1 || \
+	    { cat build/fc_code/$$corner.log ; exit 1 ; } ; \
+	  grep -h '^fc_c[0-9]* = ' build/fc_code/$$corner/spec/fc_code/$$corner/run.log \
+	    > build/fc_code/$$corner.txt ; \
+	  test $$(wc -l < build/fc_code/$$corner.txt) -eq 32 || \
+	    { echo "fc_code at $$corner: missing cutoffs" ; exit 1 ; } ; \
+	done
+	@paste build/fc_code/tt.txt build/fc_code/ss_cold.txt build/fc_code/ff_hot.txt \
+	  | awk 'BEGIN { print "code   tt_hz    ss_cold_hz  ff_hot_hz" } \
+	         { sub("fc_c", "", $$1) ; printf "%-6s %-8s %-11s %s\n", $$1, $$3, $$6, $$9 }' \
+	  | tee build/fc_code/summary.txt
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -36,11 +36,13 @@ XDUT    VDD 0 IN OUT IBIAS VREF EN CALEN IRST PH1 PH2 STROBE
 +       B0 B1 B2 B3 B4 CMP  nasbiquad_core
 
 .save v(in) v(out) v(en) v(done) v(b0) v(b1) v(b2) v(b3) v(b4) i(vdd)
+.save v(strobe) v(xdut.xcal.vc) v(xdut.xcal.vth)
 .option method=gear
 .tran 2u {t_end} 0 20u
 
 .csparam half = {vdd / 2}
 .csparam supply = {vdd}
+.csparam low = {vdd / 10}
 
 .control
 run
@@ -59,6 +61,24 @@ let code = (vb0 gt half) + 2 * (vb1 gt half) + 4 * (vb2 gt half) + 8 * (vb3 gt h
 let done = vdone gt half
 let p_uw = -ivdd * supply * 1e6
 print cal_ms code done p_uw
+
+* trial code and VC - VTH at each strobe, after the supply ramp
+let dvc = v(xdut.xcal.vc) - v(xdut.xcal.vth)
+let step = 1
+while step < 6
+  unlet dvc_s c0_s c1_s c2_s c3_s c4_s
+  meas tran dvc_s find dvc when v(strobe)=$&low rise=$&step td=$&t_enable
+  meas tran c0_s find v(b0) when v(strobe)=$&low rise=$&step td=$&t_enable
+  meas tran c1_s find v(b1) when v(strobe)=$&low rise=$&step td=$&t_enable
+  meas tran c2_s find v(b2) when v(strobe)=$&low rise=$&step td=$&t_enable
+  meas tran c3_s find v(b3) when v(strobe)=$&low rise=$&step td=$&t_enable
+  meas tran c4_s find v(b4) when v(strobe)=$&low rise=$&step td=$&t_enable
+  let trial = (c0_s gt half) + 2*(c1_s gt half) + 4*(c2_s gt half) + 8*(c3_s gt half) + 16*(c4_s gt half)
+  let dvc_mv = 1000*dvc_s
+  echo "trial_code_$&step = $&trial"
+  echo "dvc_mv_$&step = $&dvc_mv"
+  let step = step + 1
+end
 
 set wr_singlescale
 set wr_vecnames

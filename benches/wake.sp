@@ -29,7 +29,7 @@ XBQ     VDD 0 IN OUT OUT OUT TAIL1 TAIL2                       nasbiquad_biquad
 XCAL    VDD 0 VREF CALEN IRST PH1 PH2 STROBE TAILR CMP         nasbiquad_calibration
 .probe  I(XBQ,7) I(XBQ,8)
 
-.save v(en) v(vdd) v(done)
+.save v(en) v(vdd) v(done) v(out)
 .option method=gear
 .tran 2u {t_end} 0 10u
 
@@ -45,6 +45,6 @@ let tail2 = xbq:tail2#branch
 
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(en) v(vdd) tail1 tail2
+wrdata wake.dat v(en) v(vdd) v(out) tail1 tail2
 .endc
 .end

@@ -12,10 +12,10 @@ contains three cells: the ladder (nasbiquad_ladder), the integrator
 The ladder is a res_xhigh_po string from VREF to VSS with an NMOS enable
 switch at the bottom. It gives VSTEP = 0.95 V, VCM = 0.90 V and
 VTH = VCM - k(VSTEP - VCM). Only the ratio k = R(VTH..VCM)/R(VCM..VSTEP)
-enters the calibration, so k is set by counts of one unit resistor, 12
-against 15 (k = 0.800). The replica's output mirror lags each input swap, so
-the replica integrates about 12 % less charge than Gm*T/Cr implies, and k
-was trimmed from 0.933 to 0.800 in the top bench at tt.
+enters the calibration, so k is set by counts of one unit resistor, 17
+against 22 (k = 0.773). The replica's output mirror lags each input swap, so
+the replica integrates 12 to 15 % less charge than Gm*T/Cr implies, and k
+is set from the top bench at tt, ss_cold and ff_hot (section 6).
 
 The integrator holds Cr, 17 MIM units of 0.6 pF, between plate A (bottom
 plates) and plate B (top plates, VC). During PH1 the replica sees
@@ -86,7 +86,7 @@ The main devices and the reason for each size are listed below.
 =========================  =====================  ================================================
 Device                     Size                   Reason
 =========================  =====================  ================================================
-Ladder unit resistor       xhigh_po 2.85 x 11.5   8.28 kOhm, 33 um2 for 0.8 % per unit
+Ladder unit resistor       xhigh_po 2.85 x 7.82   5.64 kOhm, 22 um2, 22 + 17 units
 Ladder long resistors      xhigh_po 0.69 x 65.5   206.6 kOhm, three from VREF to VSTEP
                            xhigh_po 0.69 x 83.9   264.7 kOhm, eight from VTH to the switch
 Isolation resistor         xhigh_po 0.35 x 67.8   0.5 MOhm between string and VTH capacitor
@@ -180,14 +180,81 @@ vc_offset_shift_mv    -0.027
 The 5 mV offset moves VC by 27 uV, or 0.08 % of the drop. The residual
 comes from the comparator gate on VC, which adds to Cr,eff in PH2 only.
 
-6. Netlist
+6. Threshold and cutoff against code
+------------------------------------
+
+The search keeps the highest code whose step still reads as "Gm too low"
+(VC above VTH), so the cutoff lands up to one code below the point where VC
+meets VTH, the effective target. The threshold is set so that this target
+sits about half a code above 150 Hz, which keeps the calibrated cutoff
+within 150 Hz and 3 % (the project row ``cutoff_centred``).
+
+The cutoff of the biquad at every code comes from an AC sweep of the core
+with calibration off (testbench ``fc_code``, made by ``make fc-code``, which
+runs ``signoff sim signoff/nasbiquad.toml fc_code --corner C`` at each
+corner). The OTA is the extracted layout and the other cells are
+schematics. The cutoff is the -3 dB point against the gain at 1 Hz. The
+cutoffs in Hz are listed below.
+
+=====  ======  =======  ======  =====  ======  =======  ======
+Code   tt      ss_cold  ff_hot  Code   tt      ss_cold  ff_hot
+=====  ======  =======  ======  =====  ======  =======  ======
+0      105.39  91.85    119.64  16     166.18  145.30   189.94
+1      109.34  95.30    124.22  17     169.83  148.54   194.15
+2      113.27  98.73    128.77  18     173.46  151.77   198.34
+3      117.18  102.15   133.30  19     177.08  154.99   202.51
+4      121.07  105.55   137.80  20     180.68  158.20   206.66
+5      124.94  108.93   142.27  21     184.27  161.40   210.79
+6      128.78  112.31   146.72  22     187.84  164.59   214.90
+7      132.60  115.66   151.14  23     191.41  167.77   219.00
+8      136.40  119.00   155.54  24     194.95  170.94   223.07
+9      140.19  122.34   159.92  25     198.49  174.11   227.14
+10     143.95  125.65   164.27  26     202.01  177.26   231.18
+11     147.70  128.96   168.61  27     205.52  180.41   235.21
+12     151.43  132.25   172.92  28     209.02  183.55   239.22
+13     155.15  135.53   177.21  29     212.51  186.68   243.22
+14     158.84  138.80   181.47  30     215.98  189.81   247.20
+15     162.52  142.06   185.72  31     219.45  192.93   251.16
+=====  ======  =======  ======  =====  ======  =======  ======
+
+One code is 3.7 % of the cutoff at code 0 and 1.6 % at code 31, and 2.2 to
+2.9 % near 150 Hz. At the code that tt needs (12) the cutoff is 132 Hz at
+ss_cold and 173 Hz at ff_hot, so the spread before calibration is about
+-12 % and +14 %.
+
+The top bench prints the trial code and VC - VTH just before each strobe
+(``trial_code_N`` and ``dvc_mv_N``). The effective target is read where
+VC - VTH crosses zero between the two closest trials and is turned into a
+cutoff with the table above. With k = 12/15 the target lay near 158, 154
+and 161 Hz at tt, ss_cold and ff_hot, and the search settled on codes 13, 18
+and 9. Its spread across the corners follows the lag of the replica's output
+mirror at each swap, which is longest at 70 C. The threshold segment is now
+17 units of 5.64 kOhm against 22 in the step segment (k = 0.773), which puts
+the targets near 153.5, 149.7 and 155.2 Hz. The steps of the last search
+from ``signoff sim signoff/nasbiquad.toml top --corner C --samples 0`` are
+listed below.
+
+=======  ============  ============  ======  =========
+Corner   Code, VC-VTH  Code, VC-VTH  Result  fc (Hz)
+=======  ============  ============  ======  =========
+tt       12, +0.67 mV  13, -0.50 mV  12      151.7
+ss_cold  17, +0.33 mV  18, -0.59 mV  17      148.8
+ff_hot   7, +1.54 mV   8, -0.12 mV   7       151.5
+=======  ============  ============  ======  =========
+
+The margin is smallest at ff_hot, where code 8 read low by 0.12 mV. Code 8
+there gives 155.5 Hz, 1 Hz above the row's limit. A spread of the target
+this large leaves no single k that puts the target half a code above
+150 Hz at every corner.
+
+7. Netlist
 ----------
 
 The connections of the front end are summarised below.
 
 ::
 
-    VREF --R(75 u)-- VSTEP --R(15 u)-- VCM --R(12 u)-- vths --R(256 u)-- EN switch -- VSS
+    VREF --R(206.6 k x 3)-- VSTEP --R(5.64 k x 22)-- VCM --R(5.64 k x 17)-- vths --R(264.7 k x 8)-- EN switch -- VSS
                                                         |
                                                       0.5 MOhm
                                                         |
@@ -200,7 +267,7 @@ The connections of the front end are summarised below.
                                 |
                           replica OUT
 
-7. Status
+8. Status
 ---------
 
 The corners tt, ss_cold and ff_hot were run with mismatch off. The crossings

@@ -11,7 +11,9 @@ nasbiquad design review
 The plan was reviewed before any design work by reviewers who had no part in
 it and were given only the specification, the plan and the locked limits.
 They worked concrete cases by hand against the kit's model files and reported
-nine faults, each with a failing case. The plan was fixed and no limit was
+nine faults, each with a failing case (D1 to D9). The first whole circuit was
+then reviewed in the same way against its own runs, which gave five more
+findings (R1 to R5). The plan and the circuit were fixed and no limit was
 eased. Every finding is listed below with the test or run that covers it in
 this release and the work that remains.
 
@@ -58,6 +60,36 @@ The table gives each finding, its severity and its fix.
 +----+-------------------------------------------+----------+----------------------------------------------+
 | D9 | The noise estimate left out OTA2's        | Minor    | The estimate is about 85 uVrms of white      |
 |    | band-pass path to OUT                     |          | noise, still far under the limit             |
++----+-------------------------------------------+----------+----------------------------------------------+
+
+The findings on the first whole circuit are listed below in the same form.
+
++----+-------------------------------------------+----------+----------------------------------------------+
+| ID | Failing case                              | Severity | Fix                                          |
++====+===========================================+==========+==============================================+
+| R1 | The search keeps the highest code read as | Minor    | The step segment is 22 units and the         |
+|    | "Gm too low", and k = 12/15 put the       |          | threshold 17 (k = 0.773), which moves the    |
+|    | effective target near 155 to 161 Hz, so   |          | target about 3.5 % down. The calibrated      |
+|    | tt landed at code 13 (155.3 Hz) where     |          | codes are now 12, 17 and 7                   |
+|    | code 12 gives 151.4 Hz, and ff_hot at     |          |                                              |
+|    | code 9 (160.1 Hz) with the extracted OTA  |          |                                              |
++----+-------------------------------------------+----------+----------------------------------------------+
+| R2 | One code moves VC by about 1.1 mV at the  | Serious  | R2_FIX                                       |
+|    | strobe, the comparator's margin at ff_hot |          |                                              |
+|    | was under 0.5 mV, and its offset sigma    |          |                                              |
+|    | was only an estimate (0.43 mV)            |          |                                              |
++----+-------------------------------------------+----------+----------------------------------------------+
+| R3 | From discharged nodes OUT reaches 0.9 V   | Minor    | None needed in the circuit. The wake bench   |
+|    | only about 5 ms after enable, and no      |          | also prints the time for OUT to come within  |
+|    | bench recorded how OUT recovers after a   |          | 1 mV of its final level                      |
+|    | power-down with the code held             |          |                                              |
++----+-------------------------------------------+----------+----------------------------------------------+
+| R4 | Power was a row at tt alone, ff_hot drew  | Minor    | A stretch row prints the power at every      |
+|    | 0.78 uW, and code 31 was never measured   |          | corner, and the power at code 31 was         |
+|    |                                           |          | measured once at 1.8 V and 1.98 V            |
++----+-------------------------------------------+----------+----------------------------------------------+
+| R5 | The design failure notes had sections 2.5 | Minor    | The notes are in order                       |
+|    | to 2.7 after section 4                    |          |                                              |
 +----+-------------------------------------------+----------+----------------------------------------------+
 
 3 Coverage

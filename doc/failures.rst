@@ -5,9 +5,11 @@
 nasbiquad design failures
 =========================
 
-Each failure below was met in simulation while the first whole circuit was
-built at the typical corner. Each note gives what was seen, the cause and the
-fix. All runs are on the schematic.
+Each failure below was met in simulation, first while the whole circuit was
+built at the typical corner and then while the corners were closed and the
+OTA was drawn. Each note gives what was seen, the cause and the fix. Notes
+1.1 to 1.6, 2.1 to 2.7, 3.1 and 4.1 to 4.5 come from the schematic with
+estimated loads, and the later notes from runs with the extracted OTA.
 
 1 OTA and DAC
 -------------
@@ -42,6 +44,14 @@ fix. All runs are on the schematic.
    up to 30 % from step to step. Every transient that reads a current uses
    Gear integration.
 
+1.7 Power at code 31 above the plan
+   The plan expected 0.79 uW at code 31 and 1.98 V. The code-31 bench
+   (``make power-code31``) gives 0.851 uW at tt and 1.155 uW at ff_hot,
+   because the unit is 4.0 nA rather than 3.3 nA (see 1.1), so both filter
+   banks carry 220 nA at code 31. No row limits the power away from tt, and
+   calibration puts ff_hot at code 7 (0.759 uW). The stretch row
+   ``power_corners`` prints the power after calibration at every corner.
+
 2 Calibration front end
 -----------------------
 
@@ -69,6 +79,40 @@ fix. All runs are on the schematic.
    follows the mirror's gm/C, so its spread over corners is still to be
    shown.
 
+2.5 Comparator at the corners
+   The StrongARM comparator read 0 for VC 1 mV above VTH at ss_cold and 1
+   for 1 mV below at ff_hot. Its 92 mV common-mode dip at the strobe turned
+   into about 2.6 % of differential error through the unlike VC and VTH
+   networks, and the top bench at ss_cold calibrated to code 14 and
+   138.8 Hz. Cascodes between the pair's drains and the latch and a tail
+   limited to about 0.8 uA cut the dip to 24 to 32 mV. Both 1 mV decisions
+   are then right at every corner, and the top bench gives codes 13, 18 and
+   8 and cutoffs of 154.7, 151.6 and 154.6 Hz at tt, ss_cold and ff_hot.
+
+2.6 Comparator tail model limit
+   A tail of 20 um long devices stopped ngspice at ss with "Fatal: Pclm is
+   not positive" (w = 0.42). The tail is a stack of four 8 um devices.
+
+2.7 Clock coupling into the comparator
+   A long tail device gated by CLK lifted the tail above the pair's gates at
+   the clock edge, and cascode gates on VDD let the pair's drains float up
+   to 2.5 V as the pair turned on. The tail is a limiter with its gates on
+   VDD above a short switch, and the cascodes have a clocked bias of about
+   1.5 V from two diodes with a short feed.
+
+2.8 Calibration off centre at the corners
+   The search keeps the highest code that reads as "Gm too low", so the
+   cutoff lands up to one code below the effective target. With k = 12/15
+   and the extracted OTA the top bench gave codes 13, 18 and 9 and 155.3,
+   151.9 and 160.1 Hz at tt, ss_cold and ff_hot, because VC - VTH at the
+   strobes put the target near 158, 154 and 161 Hz. The spread of the target
+   follows the replica's output mirror lag, whose time constant goes as
+   n UT C / I and is longest at 70 C. The step segment was cut into 22 units
+   and the threshold given 17 (k = 0.773), which gives codes 12, 17 and 7 and
+   151.7, 148.8 and 151.5 Hz. One k can't put the target half a code above
+   150 Hz at every corner while the lag spreads it by about 3.5 %, so the
+   targets now sit near 153.5, 149.7 and 155.2 Hz.
+
 3 Filter
 --------
 
@@ -76,6 +120,13 @@ fix. All runs are on the schematic.
    With C2 of 8 units the top bench gave Q = 0.73, because each OTA input
    carries 0.91 pF (0.23 pF of well and 0.68 pF of device), and two of them
    sit on OUT. C2 was cut to 7 units, which gives Q = 0.702.
+
+3.2 Q below 0.707 with the extracted OTA
+   The drawn input wells give 110 to 113 fF each against the 230 fF per input
+   that the schematic estimated, so OUT lost more capacitance than N1 and Q
+   fell from 0.702 to 0.686 at tt. No row reads Q, and the phase margin rose
+   to 66 degrees. C2 was left at 7 units, since half a unit more would move
+   the cutoff by about 2 % and need k set again.
 
 4 Engine and benches
 --------------------
@@ -105,23 +156,10 @@ fix. All runs are on the schematic.
    A 20 ns maximum step made integrator_step take 5 minutes. A 1 us step
    brings it to 10 s.
 
-2.5 Comparator at the corners
-   The StrongARM comparator read 0 for VC 1 mV above VTH at ss_cold and 1
-   for 1 mV below at ff_hot. Its 92 mV common-mode dip at the strobe turned
-   into about 2.6 % of differential error through the unlike VC and VTH
-   networks, and the top bench at ss_cold calibrated to code 14 and
-   138.8 Hz. Cascodes between the pair's drains and the latch and a tail
-   limited to about 0.8 uA cut the dip to 24 to 32 mV. Both 1 mV decisions
-   are then right at every corner, and the top bench gives codes 13, 18 and
-   8 and cutoffs of 154.7, 151.6 and 154.6 Hz at tt, ss_cold and ff_hot.
+5 Layout
+--------
 
-2.6 Comparator tail model limit
-   A tail of 20 um long devices stopped ngspice at ss with "Fatal: Pclm is
-   not positive" (w = 0.42). The tail is a stack of four 8 um devices.
-
-2.7 Clock coupling into the comparator
-   A long tail device gated by CLK lifted the tail above the pair's gates at
-   the clock edge, and cascode gates on VDD let the pair's drains float up
-   to 2.5 V as the pair turned on. The tail is a limiter with its gates on
-   VDD above a short switch, and the cascodes have a clocked bias of about
-   1.5 V from two diodes with a short feed.
+5.1 Contacts at the corners of the guard rings
+   With the rings' contacts at full cover, the six-finger input devices got
+   clashing contacts where the ring sides meet, and Magic's DRC failed. The
+   ring contacts are set to 90 % cover.

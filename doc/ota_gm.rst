@@ -41,15 +41,17 @@ XPA1-2, XPB1-2 pfet  6 / 20     2 x 2     output mirror, series pairs
 XPA3, XPB3     pfet  12 / 2     2         self-cascode of the output mirror
 ============== ===== ========== ========= ====================================
 
-Each input carries two estimated n-well capacitances of 115 fF. A well is
-taken as 5 x 92 um (460 um², 194 um of edge) with the area and edge
-capacitance of the PDK's n-well diode (0.092 fF/um² and 0.58 fF/um at zero
-bias) at 0.9 V of reverse bias. The well leakage to the substrate is below
-1 pA at 70 C and is not modelled. Wire loads of 1 to 10 fF are placed on the
-internal nodes.
+The cell is drawn (see the OTA layout note), and every bench simulates its
+C-only extraction. Each input carries the area capacitance of its two drawn
+n-wells, 112.6 fF on INP and 110.1 fF on INN, in place of the 2 x 115 fF
+that the schematic estimated before the layout existed. Magic gives a well
+no edge term, so about 56 fF per input (0.4 % of C1) is left out. The well
+leakage to the substrate is below 1 pA at 70 C and is not modelled.
 
 The small-signal figures at tt, 1.8 V and 27 C with a 145 nA tail are
-listed below. They come from the schematic.
+listed below. They come from the schematic with estimated loads, as run
+before the layout existed, except the tail needed, which is the extracted
+cell's.
 
 =================================== ===========
 Figure                              Value
@@ -66,8 +68,9 @@ Gm sigma, 20 mismatch seeds         0.46 %
 Input offset sigma, 20 seeds        2.4 mV
 =================================== ===========
 
-The input capacitance is 0.23 pF of well and 0.68 pF of channel and
-junction, and it moves by less than 3 % between ss_cold and ff_hot.
+The input capacitance was 0.23 pF of estimated well and 0.68 pF of channel
+and junction, and it moved by less than 3 % between ss_cold and ff_hot. The
+drawn wells give 0.11 pF in place of the 0.23 pF.
 
 2 Gm against tail current
 =========================
@@ -77,7 +80,8 @@ The testbench ``ota_gm`` feeds TAIL from an ideal current source swept from
 over a differential input of -50 to +50 mV around 0.9 V. Gm is taken over
 +-5 mV. The tail needed for the target is interpolated, where the target is
 2π x 150 Hz x 10.5 pF = 9.896 nS (``gm_target_ns``). The netlist is the
-schematic at every corner.
+extracted OTA at every corner, except the ff, 1.62 V, 70 C row, which was run
+on the schematic with estimated loads before the layout existed.
 
 The Gm in nS at each tail current, the tail needed and the pair source
 voltage at that tail are listed below.
@@ -85,15 +89,15 @@ voltage at that tail are listed below.
 ==================== ====== ====== ====== ====== ====== ====== ========= =======
 Corner               80 nA  120 nA 160 nA 200 nA 240 nA 280 nA Need (nA) Vs (mV)
 ==================== ====== ====== ====== ====== ====== ====== ========= =======
-tt, 1.8 V, 27 C      5.84   8.39   10.80  13.11  15.34  17.51  144.8     797
-ss_cold, 1.62 V, 0 C 5.83   8.38   10.82  13.18  15.48  17.73  144.7     853
-ff_hot, 1.98 V, 70 C 5.73   8.28   10.69  12.99  15.19  17.32  146.7     718
+tt, 1.8 V, 27 C      5.82   8.36   10.77  13.07  15.29  17.45  145.3     795
+ss_cold, 1.62 V, 0 C 5.81   8.35   10.78  13.14  15.43  17.67  145.3     851
+ff_hot, 1.98 V, 70 C 5.71   8.25   10.66  12.95  15.15  17.27  147.1     715
 ff, 1.62 V, 70 C     5.73   8.27   10.69  12.98  15.19  17.32  146.7     718
 ==================== ====== ====== ====== ====== ====== ====== ========= =======
 
 The table was made by these commands::
 
-    signoff sim signoff/nasbiquad.toml ota_gm --corner tt,ss_cold,ff_hot -j 2 --out build/work_otadac/ota_gm
+    signoff sim signoff/nasbiquad.toml ota_gm --corner tt,ss_cold,ff_hot -j 3
     signoff sim signoff/nasbiquad.toml ota_gm --corner ff_hot --at vdd=1.62 -j 1 --out build/work_otadac/ota_gm_x
 
 The testbench has no passive devices, so the ss crossing with passives low

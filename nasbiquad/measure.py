@@ -87,6 +87,12 @@ def resample(time, signal, start, stop, points):
     return grid, np.interp(grid, time, signal)
 
 
+def mean_level(time, signal, start, stop, points=8192):
+    """Time average of signal over [start, stop), on a uniform grid."""
+    _, uniform = resample(time, signal, start, stop, points)
+    return uniform.mean()
+
+
 # ----------------------------------------------------------------------------
 # Tone phasors
 # ----------------------------------------------------------------------------
@@ -286,11 +292,12 @@ def worst(values, pick):
 # Settling
 # ----------------------------------------------------------------------------
 
-def settling_time(time, signal, start, final_start, tolerance):
+def settling_time(time, signal, start, final_start, tolerance, absolute=False):
     """Last time after start that signal lies outside tolerance of its final value.
 
     The final value is the mean from final_start to the end of the record,
-    and the result is measured from start.
+    and the result is measured from start. The tolerance is a share of the
+    final value, or a band in the signal's own unit when absolute is true.
     """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
@@ -298,15 +305,21 @@ def settling_time(time, signal, start, final_start, tolerance):
         raise MeasurementError("time and signal differ in shape")
     if not start < final_start < time[-1]:
         raise MeasurementError("the record must run past final_start, which must follow start")
+    if not tolerance > 0:
+        raise MeasurementError("the tolerance must be positive")
     _, tail = window(time, signal, final_start, time[-1])
     final = tail.mean()
-    if final == 0:
-        raise MeasurementError("final value is zero")
-    if np.max(np.abs(tail - final)) > tolerance * abs(final):
+    if absolute:
+        band = tolerance
+    else:
+        if final == 0:
+            raise MeasurementError("final value is zero")
+        band = tolerance * abs(final)
+    if np.max(np.abs(tail - final)) > band:
         raise MeasurementError("signal has not settled by the end of the record")
 
     after = time >= start
-    outside = np.abs(signal - final) > tolerance * abs(final)
+    outside = np.abs(signal - final) > band
     late = np.nonzero(after & outside)[0]
     if late.size == 0:
         return 0.0

@@ -28,6 +28,8 @@ THD_PERIODS = 1
 
 WAKE_TOLERANCE = 0.02
 WAKE_CURRENTS = ["tail1", "tail2"]
+WAKE_OUT_BAND_V = 1e-3
+WAKE_FINAL_S = 1e-3
 
 
 def run_file(name):
@@ -58,6 +60,11 @@ def top():
                                     TOP_TONES_HZ, *TOP_WINDOW_S)
     emit(fc_hz=fit["fc_hz"], q=fit["q"], f0_hz=fit["f0_hz"], dc_gain=fit["gain"], fit_residual_pct=100 * fit["residual"])
 
+    # The window holds whole periods of every tone, so the means are DC.
+    vin = measure.mean_level(time, column(columns, "v(in)"), *TOP_WINDOW_S)
+    vout = measure.mean_level(time, column(columns, "v(out)"), *TOP_WINDOW_S)
+    emit(offset_mv=1e3 * (vout - vin))
+
 
 def thd():
     columns = run_file("thd.dat")
@@ -76,11 +83,16 @@ def wake():
     settle = {}
     for name in WAKE_CURRENTS:
         current = column(columns, name)
-        settle[name] = measure.settling_time(time, current, wake_s, time[-1] - 1e-3, WAKE_TOLERANCE)
+        settle[name] = measure.settling_time(time, current, wake_s, time[-1] - WAKE_FINAL_S, WAKE_TOLERANCE)
     for name, value in settle.items():
         print(f"settle_{name}_ms = {1e3 * value:.6g}")
     _, slowest = measure.worst(settle, max)
     emit(settle_ms=1e3 * slowest)
+
+    out = column(columns, "v(out)")
+    out_settle = measure.settling_time(time, out, wake_s, time[-1] - WAKE_FINAL_S, WAKE_OUT_BAND_V, absolute=True)
+    final = measure.mean_level(time, out, time[-1] - WAKE_FINAL_S, time[-1])
+    emit(out_settle_ms=1e3 * out_settle, out_final_v=final)
 
 
 def pm():

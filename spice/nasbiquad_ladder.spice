@@ -15,42 +15,57 @@ xrt3  t2    VSTEP VSS sky130_fd_pr__res_xhigh_po_0p69 l=65.5
 * ----------------------------------------------------------------------------
 * Step segment, VSTEP to VCM
 * ----------------------------------------------------------------------------
-* unit resistor 2.85 um by 11.5 um, 8.28 kOhm and 33 um2 for 0.8 % matching
-xrs1  VSTEP s1    VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrs2  s1    s2    VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrs3  s2    s3    VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrs4  s3    s4    VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrs5  s4    s5    VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrs6  s5    s6    VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrs7  s6    s7    VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrs8  s7    s8    VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrs9  s8    s9    VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrs10 s9    s10   VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrs11 s10   s11   VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrs12 s11   s12   VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrs13 s12   s13   VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrs14 s13   s14   VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrs15 s14   VCM   VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
+* unit resistor 2.85 um by 7.82 um, 5.64 kOhm, 22 of them keep the 124 kOhm
+* of the segment and give k a step of 1/22
+xrs1  VSTEP s1    VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrs2  s1    s2    VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrs3  s2    s3    VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrs4  s3    s4    VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrs5  s4    s5    VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrs6  s5    s6    VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrs7  s6    s7    VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrs8  s7    s8    VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrs9  s8    s9    VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrs10 s9    s10   VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrs11 s10   s11   VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrs12 s11   s12   VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrs13 s12   s13   VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrs14 s13   s14   VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrs15 s14   s15   VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrs16 s15   s16   VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrs17 s16   s17   VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrs18 s17   s18   VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrs19 s18   s19   VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrs20 s19   s20   VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrs21 s20   s21   VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrs22 s21   VCM   VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
 
 * ----------------------------------------------------------------------------
 * Threshold segment, VCM to VTH
 * ----------------------------------------------------------------------------
-* 12 units against the 15 of the step segment set k = 0.800. The replica's
-* output mirror lags each input swap by about three cycles, so it integrates
-* about 12 % less charge than Gm*T implies. k was trimmed from 0.933 by that
-* much in the top bench at tt.
-xrk1  VCM   k1    VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrk2  k1    k2    VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrk3  k2    k3    VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrk4  k3    k4    VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrk5  k4    k5    VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrk6  k5    k6    VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrk7  k6    k7    VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrk8  k7    k8    VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrk9  k8    k9    VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrk10 k9    k10   VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrk11 k10   k11   VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
-xrk12 k11   vths  VSS sky130_fd_pr__res_xhigh_po_2p85 l=11.5
+* 17 units against the 22 of the step segment set k = 0.773. The replica's
+* output mirror lags each input swap by two to three cycles, so it
+* integrates 12 to 15 % less charge than Gm*T implies, and more at 70 C
+* where the mirror is slowest. k puts the effective target of the search
+* about half a code above 150 Hz with the extracted OTA, and was set from
+* VC - VTH at each strobe of the top bench at tt, ss_cold and ff_hot.
+xrk1  VCM   k1    VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrk2  k1    k2    VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrk3  k2    k3    VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrk4  k3    k4    VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrk5  k4    k5    VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrk6  k5    k6    VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrk7  k6    k7    VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrk8  k7    k8    VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrk9  k8    k9    VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrk10 k9    k10   VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrk11 k10   k11   VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrk12 k11   k12   VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrk13 k12   k13   VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrk14 k13   k14   VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrk15 k14   k15   VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrk16 k15   k16   VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
+xrk17 k16   vths  VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
 
 * The string reaches the VTH capacitor through 0.5 MOhm. At the strobe the
 * parasitic capacitance of the nearby string units would otherwise take part

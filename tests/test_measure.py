@@ -255,11 +255,50 @@ def test_settling_of_falling_signal():
     assert settle == pytest.approx(1e-3 * math.log(50e-9 / (0.02 * 100e-9)), rel=2e-2)
 
 
+def test_settling_to_absolute_band():
+    time = np.linspace(0, 20e-3, 40001)
+    signal = 0.9 - 0.3 * np.exp(-time / 1e-3)
+    settle = measure.settling_time(time, signal, 0.0, 18e-3, 1e-3, absolute=True)
+    assert settle == pytest.approx(1e-3 * math.log(0.3 / 1e-3), rel=2e-3)
+
+
+def test_settling_absolute_band_is_not_a_share():
+    time = np.linspace(0, 20e-3, 40001)
+    signal = 0.9 - 0.3 * np.exp(-time / 1e-3)
+    share = measure.settling_time(time, signal, 0.0, 18e-3, 1e-3)
+    band = measure.settling_time(time, signal, 0.0, 18e-3, 1e-3, absolute=True)
+    assert share == pytest.approx(1e-3 * math.log(0.3 / 0.9e-3), rel=2e-3)
+    assert band < share
+
+
 def test_settling_unsettled_fails():
     time = np.linspace(0, 10e-3, 2001)
     signal = 1 + time
     with pytest.raises(MeasurementError):
         measure.settling_time(time, signal, 0.0, 5e-3, 0.001)
+
+
+# ----------------------------------------------------------------------------
+# Mean level
+# ----------------------------------------------------------------------------
+
+def test_mean_level_on_uneven_steps():
+    rng = np.random.default_rng(3)
+    time = np.sort(np.concatenate([[0.0, 20e-3], rng.uniform(0, 20e-3, 4000)]))
+    signal = 0.9 + 0.005 * np.sin(2 * np.pi * 50 * time) + 0.002
+    assert measure.mean_level(time, signal, 0.0, 20e-3) == pytest.approx(0.902, abs=2e-5)
+
+
+def test_mean_level_of_step_weighs_time_not_points():
+    time = np.concatenate([np.linspace(0, 1e-3, 1000, endpoint=False), np.linspace(1e-3, 4e-3, 20)])
+    signal = np.where(time < 1e-3, 1.0, 0.0)
+    assert measure.mean_level(time, signal, 0.0, 4e-3) == pytest.approx(0.25, abs=0.01)
+
+
+def test_mean_level_outside_record_fails():
+    time = np.linspace(0, 1e-3, 100)
+    with pytest.raises(MeasurementError):
+        measure.mean_level(time, np.ones_like(time), 0.0, 2e-3)
 
 
 # ----------------------------------------------------------------------------
