@@ -48,8 +48,11 @@ evc   vcf   0   vth 0 1
 vdin  vcs   vcf dc 1m
 rvc   vcs   vc  2meg
 
+* tenfold reltol, or the decision window takes 20 to 50 ns steps
+.options reltol=1e-4
+
 .control
-save v(vc) v(vth) v(vcm) v(vstep) v(cmp) v(vdd)
+save v(vc) v(vth) v(vcm) v(vstep) v(cmp) v(vdd) v(stb) v(xcmp.sb) v(xcmp.rb)
 
 tran 1u 1037.6u uic
 meas tran vcm_s   find v(vcm)   at=1007.07u
@@ -61,6 +64,8 @@ meas tran vth_lo  min  v(vth)   from=1007.08u to=1009u
 meas tran vc_lo   min  v(vc)    from=1007.08u to=1009u
 meas tran cmp_p   find v(cmp)   at=1037u
 meas tran vdd_s   find v(vdd)   at=1037u
+meas tran stb_p   when v(stb)=0.9      rise=1 from=1007u
+meas tran sb_p    when v(xcmp.sb)=0.9  rise=1 from=1007u
 let vcm   = vcm_s
 let vstep = vstep_s
 let vth   = vth_s
@@ -69,14 +74,18 @@ let vth_drift_uv = 1e6*abs(vth_s - vth_e)
 let dvth_mv = 1000*(vth_s - vth_lo)
 let dvc_mv  = 1000*(vc_s - vc_lo)
 let out_p1mv = cmp_p gt 0.5*vdd_s
+let decision_p1mv_ns = 1e9*(sb_p - stb_p)
 set vdd_half = "$&vdd_s"
-print vcm vstep vth k_ratio vth_drift_uv dvth_mv dvc_mv out_p1mv
+print vcm vstep vth k_ratio vth_drift_uv dvth_mv dvc_mv out_p1mv decision_p1mv_ns
 
 alter vdin dc = -1m
 tran 1u 1037.6u uic
 meas tran cmp_m   find v(cmp)   at=1037u
+meas tran stb_m   when v(stb)=0.9      rise=1 from=1007u
+meas tran rb_m    when v(xcmp.rb)=0.9  rise=1 from=1007u
 let out_m1mv = cmp_m gt 0.5*$vdd_half
-print out_m1mv
+let decision_m1mv_ns = 1e9*(rb_m - stb_m)
+print out_m1mv decision_m1mv_ns
 .endc
 
 .end

@@ -134,29 +134,48 @@ junction is forward biased. The replica is unbiased at that time.
 5. Results
 ----------
 
-Both testbenches start from discharged nodes, with VREF at 1.2 V through
+The testbenches start from discharged nodes, with VREF at 1.2 V through
 1 kOhm and every engine signal through a sky130_fd_sc_hd__buf_1. The
-figures come from the schematic and were made at tt with the following
-commands.
+comparator figures come from the front-end cells as schematics with the
+extracted replica OTA and were made with the following command. The
+integrator figures further below predate the layout and the k = 17/22
+string.
 
 ::
 
-    signoff sim signoff/nasbiquad.toml comparator_taps --corner tt,ss_cold,ff_hot --samples 0
+    signoff sim signoff/nasbiquad.toml comparator_taps comparator_offset --corner tt,ss_cold,ff_hot --samples 0
     signoff sim signoff/nasbiquad.toml integrator_step --corner tt --samples 0
 
 The comparator_taps testbench holds the integrator idle, drives VC to
 VTH + 1 mV and VTH - 1 mV through 2 MOhm and strobes once for each sign.
+Both comparator testbenches run at reltol = 1e-4, because at the default
+the decision window of about 200 ns was taken in 20 to 50 ns steps and the
+trip point moved by up to 1 mV.
 
-=============  ========  ========  ========  ==============
-Figure         tt        ss_cold   ff_hot    Expected
-=============  ========  ========  ========  ==============
-out_p1mv       1         1         1         1
-out_m1mv       0         0         0         0
-dvth_mv        24.4      24.0      27.7      equal to dvc_mv
-dvc_mv         27.7      25.8      31.7
-k_ratio        0.800     0.800     0.800     0.800
-vth_drift_uv   10.0      61.2      0.4
-=============  ========  ========  ========  ==============
+==================  ========  ========  ========  ==============
+Figure              tt        ss_cold   ff_hot    Expected
+==================  ========  ========  ========  ==============
+out_p1mv            1         1         1         1
+out_m1mv            0         0         0         0
+dvth_mv             25.3      23.6      28.7      equal to dvc_mv
+dvc_mv              28.5      25.8      32.6
+k_ratio             0.7727    0.7725    0.7728    0.7727
+vth_drift_uv        23.7      120.1     2.0
+decision_p1mv_ns    209       240       196
+offset_mv           0.113     0.547     0.097     0
+==================  ========  ========  ========  ==============
+
+The comparator_offset testbench finds the trip point by a 12-step bisection
+of VC - VTH between -8 and +8 mV, each step a fresh transient with one
+strobe, and prints the VC - VTH at which the decision changes
+(``offset_mv``). Over 30 fixed mismatch seeds at tt (project row
+``comparator_offset``) the offset is 0.148 mV in the mean with a sigma of
+0.328 mV, so the mean plus three sigma is 1.13 mV against 0.55 mV, half a
+code on VC. That sigma is 0.84 % of the cutoff (0.328 mV against the 39 mV
+that VC falls at the target), or CUTSHARE of the variance behind the
+cutoff's CUTSIGMA sigma. The row is not met and stays on the pending list,
+because enlarging the pair raises the kick-driven offset faster than it
+cuts the random one (design failure note 2.9).
 
 The strobe dips VC and VTH by 24 to 32 mV. Most of the dip is common mode,
 because VCM itself takes both kicks. VC and VTH do not recover alike, since
@@ -270,14 +289,15 @@ The connections of the front end are summarised below.
 8. Status
 ---------
 
-The corners tt, ss_cold and ff_hot were run with mismatch off. The crossings
-and a mismatch run of either testbench were not run. The switch leakage was
-not measured, and neither was the comparator offset. The 0.47 mV figure is an
-estimate from the pair's and the latch's threshold mismatch.
+The corners tt, ss_cold and ff_hot were run with mismatch off, and the
+comparator's offset over 30 mismatch seeds at tt. The crossings are in the
+crossings note. The integrator_step testbench was not run with mismatch, and
+the switch leakage was not measured.
 
-The comparator's margin at ff_hot is under 0.5 mV. In a scratch run at
-ff_hot, +0.5 mV read 0, so a systematic offset of 0.5 to 1 mV toward 0
-remains there. The latch nodes fall together for a while before they part,
-which makes the decision slow. The SR latch powers up undefined until the
-first strobe, so at each corner one sign of the testbench only shows that
-the output does not flip the wrong way.
+The comparator's smallest margin is now at ss_cold, where it trips at
++0.55 mV. The SR latch powers up undefined until the first strobe, so at
+each corner one sign of the threshold testbench only shows that the output
+does not flip the wrong way. From discharged nodes with no strobe, its two
+NOR gates can also stay near mid-supply together and draw about 56 uA at
+ff_hot, as the code-31 power run showed. Calibration strobes at every start,
+so this does not reach the power row.

@@ -113,6 +113,42 @@ estimated loads, and the later notes from runs with the extracted OTA.
    150 Hz at every corner while the lag spreads it by about 3.5 %, so the
    targets now sit near 153.5, 149.7 and 155.2 Hz.
 
+2.9 Comparator offset against half a code
+   The comparator's trip point, found by bisection through the ladder taps
+   over 30 fixed seeds at tt, is 0.148 mV in the mean with a sigma of
+   0.328 mV, so the mean plus three sigma is 1.13 mV against 0.55 mV, half a
+   code on VC. The input pair gives most of the sigma, the latch PMOS about
+   0.14 mV and the cascodes about 0.11 mV. Three larger comparators were
+   tried, and the table below gives each one's offset.
+
+   ===================================  ======  =======  =============  ==============
+   Pair, cascodes, latch PMOS (um)      Mean    Sigma    Mean + 3 sig   ss_cold, +1 mV
+   ===================================  ======  =======  =============  ==============
+   40/3, 2/0.5, 4/2 (kept)              0.15    0.33     1.13           reads 1
+   200/8, 8/1, 16/4                     1.58    not run  not run        7 pF on VC
+   100/6, 4/1, 8/4                      0.69    0.15     1.14           reads 0
+   60/5, 4/1, 8/4                       0.45    0.20     1.04           reads 0
+   ===================================  ======  =======  =============  ==============
+
+   The figures are in mV at tt. The sigma falls with the pair's area, but
+   the kick grows with it, and the systematic offset with it, to 1.1 and
+   1.5 mV at ss_cold for the 60/5 and 100/6 pairs. The mean plus three
+   sigma stays near 1.1 mV, so sizing can't reach 0.55 mV. An offset-
+   cancelled comparator needs its own phases from the engine, which is a
+   change of the architecture. The 40/3 pair is kept, the row
+   ``comparator_offset`` stays on the pending list, and the offset adds
+   0.84 % sigma to the cutoff.
+
+2.10 Comparator decisions at the default tolerance
+   At ngspice's default reltol the comparator's decision window of about
+   200 ns was taken in 20 to 50 ns steps, and the trip point moved by up to
+   1 mV for a 10 mV shift on one device. The comparator testbenches run at
+   reltol = 1e-4, where the trip point at tt agrees with 1e-5 and with
+   forced 1 ns steps within 0.2 uV. The top bench was run once at each
+   corner at reltol = 1e-4 too, and gave the same trials, codes and cutoffs
+   (151.69, 148.75 and 151.51 Hz) in 2.6 times the run time, so it stays at
+   the default.
+
 3 Filter
 --------
 

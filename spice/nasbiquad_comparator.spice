@@ -7,8 +7,10 @@
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-* 120 um2 per device gives 0.43 mV sigma of threshold offset across the pair,
-* short and wide for the least gate charge at this area
+* 120 um2 per device, short and wide for the least gate charge at this
+* area. The pair is not enlarged to cut its 0.33 mV sigma of offset, because
+* the kick-driven offset grows with the gate area: 60/5 and 100/6 read
+* 1.1 and 1.5 mV high at ss_cold, and 200/8 put 7 pF on VC.
 xm1  dp   INP  tail VSS sky130_fd_pr__nfet_01v8 w=40   l=3    ad=11.6  as=11.6  pd=80.6 ps=80.6
 xm2  dn   INN  tail VSS sky130_fd_pr__nfet_01v8 w=40   l=3    ad=11.6  as=11.6  pd=80.6 ps=80.6
 

@@ -1,0 +1,129 @@
+nasbiquad comparator offset bench
+* ============================================================================
+* comparator_offset.sp  comparator trip point through the live ladder taps
+* ============================================================================
+
+.include spice/nasbiquad_ota.spice
+.include spice/nasbiquad_ladder.spice
+.include spice/nasbiquad_integrator.spice
+.include spice/nasbiquad_comparator.spice
+
+.param tclk  = 30.517578u
+.param tedge = 2n
+.param t_en  = {1*tclk}
+.param t_stb = {33*tclk}
+.param t_end = {34*tclk}
+
+* ----------------------------------------------------------------------------
+* Supply, reference and replica tail
+* ----------------------------------------------------------------------------
+vdd   vdd   0    pwl(0 0 10u {vdd})
+vref0 vref0 0    pwl(0 0 10u 1.2)
+rref  vref0 vref 1k
+itail vdd   tail pwl(0 0 10u 120n)
+
+* ----------------------------------------------------------------------------
+* Engine outputs through kit buffers
+* ----------------------------------------------------------------------------
+ven  en0  0 pwl(0 0 {t_en}  0 {t_en+tedge}  {vdd})
+vstb stb0 0 pwl(0 0 {t_stb} 0 {t_stb+tedge} {vdd} {t_end} {vdd} {t_end+tedge} 0)
+
+xben  en0  0 0 vdd vdd en  sky130_fd_sc_hd__buf_1
+xbstb stb0 0 0 vdd vdd stb sky130_fd_sc_hd__buf_1
+
+* ----------------------------------------------------------------------------
+* Front end in its hold state
+* ----------------------------------------------------------------------------
+xlad 0 vref en vcm vstep vth nasbiquad_ladder
+xint vdd 0 vcm vstep 0 0 0 vp vn vo vc nasbiquad_integrator
+xota vdd 0 vp vn vo tail nasbiquad_ota
+xcmp vdd 0 vc vth stb cmp nasbiquad_comparator
+xbcmp cmp 0 0 vdd vdd cmp_buf sky130_fd_sc_hd__buf_1
+
+* VC follows VTH plus vdin through 2 MOhm, as in the threshold bench
+evc   vcf   0   vth 0 1
+vdin  vcs   vcf dc 0
+rvc   vcs   vc  2meg
+
+* Tighten reltol tenfold to settle the trip point. At the default the
+* decision window of about 200 ns takes steps of 20 to 50 ns, and the trip
+* point moved by 0.1 mV at tt and by up to 1 mV for a 10 mV device shift.
+.options reltol=1e-4
+
+.control
+save v(vc) v(vth) v(cmp) v(vdd)
+
+* Each step is a fresh transient with one strobe, since the kickback of a
+* strobe takes several cycles to leave VC. The sample's mismatch is drawn
+* once and holds for every step. The trip point is taken from the measured
+* VC - VTH just before the strobe, so a leakage drop across the 2 MOhm feed
+* does not enter it.
+set din_lo = -8m
+set din_hi = 8m
+set dv_lo  = 0
+set dv_hi  = 0
+set ones   = 0
+set zeros  = 0
+set undecided = 0
+
+repeat 12
+  let din = ($din_lo + $din_hi)/2
+  set din = "$&din"
+  alter vdin dc = $din
+  tran 1u 1037.6u uic
+
+  * Start each result at a value no measure can give, so a failed measure
+  * is seen here and not taken from the step before.
+  let cmp_x = -9
+  let vc_x  = -9
+  let vth_x = -9
+  let vdd_x = -9
+  meas tran cmp_x find v(cmp) at=1037u
+  meas tran vc_x  find v(vc)  at=1007.07u
+  meas tran vth_x find v(vth) at=1007.07u
+  meas tran vdd_x find v(vdd) at=1037u
+  let dv = vc_x - vth_x
+  let ok = (cmp_x gt -1) and (vc_x gt 0) and (vth_x gt 0) and (vdd_x gt 0)
+  let high = ok and (cmp_x gt 0.8*vdd_x)
+  let low  = ok and (cmp_x lt 0.2*vdd_x)
+
+  if high
+    set din_hi = $din
+    set dv_hi  = "$&dv"
+    let ones = $ones + 1
+    set ones = "$&ones"
+  else
+    if low
+      set din_lo = $din
+      set dv_lo  = "$&dv"
+      let zeros = $zeros + 1
+      set zeros = "$&zeros"
+    else
+      let undecided = $undecided + 1
+      set undecided = "$&undecided"
+    end
+  end
+  let dv_uv = 1e6*dv
+  echo "step din $din V, VC - VTH $&dv_uv uV, out $&cmp_x V"
+  destroy all
+end
+
+* ----------------------------------------------------------------------------
+* Trip point
+* ----------------------------------------------------------------------------
+* Both outcomes must have been seen, or the trip point lies outside the
+* search and no figure is printed.
+if $undecided > 0
+  echo "Error: $undecided strobes gave no clean decision or no measure"
+else
+  if ($ones = 0) or ($zeros = 0)
+    echo "Error: the trip point lies outside VC - VTH of -8 to 8 mV"
+  else
+    let offset_mv = 500*($dv_lo + $dv_hi)
+    let step_uv = 1e6*($dv_hi - $dv_lo)
+    print offset_mv step_uv
+  end
+end
+.endc
+
+.end

@@ -45,6 +45,14 @@ The table lists the figures of one whole `signoff run signoff/nasbiquad.toml` (t
 
 `make run` repeats the top bench at tt alone. The model of errors and noise, the engine's reset test and flow, and the OTA's layout are not built yet. They stand in `signoff/pending`, which CI prints with the reason for each.
 
+## Layout
+
+The OTA is drawn by one Magic Tcl script (`layout/nasbiquad_ota.tcl`, run by `make layout`) from the kit's device generators, wired with explicit paint and vias. The input quad is common-centroid, each device in its own n-well with its n-tap ring on its input. The mirror units are interdigitated in two columns with a dummy at each end, and the output mirror pairs sit side by side. The cell is 73.2 by 118.7 um (8689 um2). `signoff run signoff/nasbiquad_ota.toml` finds no DRC error in the kit's KLayout deck or in Magic's full rules, matches LVS, and every bench of the filter simulates its C-only extraction. The OTA layout note in doc/ gives the floorplan and the extracted loads.
+
+![The drawn OTA](doc/nasbiquad_ota.png)
+
+`make layout-png` draws the picture with KLayout's Python module from the GDS that `make layout` writes into build/.
+
 ## Set-up
 
 Two commands do all the set-up on a fresh machine. The first calibrates the filter at typical and prints the code, the calibration time and the cutoff. The second is the CI job.
@@ -58,17 +66,19 @@ make test
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and `vlnggen`, Verilator 5, GNU make, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and the design is not signed off.
+The project needs ngspice 45 with d_cosim and `vlnggen`, Verilator 5, Magic, Netgen and KLayout, GNU make, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and the design is not signed off.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | the five leaf cells and the top level `nasbiquad_core`, one hand-written SPICE file each (the DAC is typed out by `gen_dac.py`) |
+| `layout/` | the OTA's Magic script, its make rules and the picture's generator |
+| `crossings/` | the configuration and make rules of the runs at the range crossings, outside CI |
 | `rtl/` | the calibration engine, its d_cosim wrapper and the make rules that build them |
 | `tb/engine/` | the engine's self-checking bench and its model of the replica and comparator |
 | `benches/` | ngspice decks of the block and whole-circuit benches |
 | `nasbiquad/` | measurement code (cutoff, THD, phase margin, settling) and the noise bench |
 | `tests/` | tests of the measurement code, and planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the filter and of the drawn OTA, the locked limits and the pending list |
 | `doc/` | design notes, the design review table and the design failures |
