@@ -19,7 +19,7 @@ include crossings/crossings.mk
 # ----------------------------------------------------------------------------
 
 run: cosim
-	signoff sim signoff/nasbiquad.toml top --corner tt --out build/run
+	signoff sim signoff/nasbiquad.toml top --corner tt --samples 0 --out build/run
 
 # ----------------------------------------------------------------------------
 # Cutoff against code at the three corners

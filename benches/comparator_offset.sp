@@ -11,8 +11,8 @@ nasbiquad comparator offset bench
 .param tclk  = 30.517578u
 .param tedge = 2n
 .param t_en  = {1*tclk}
-.param t_stb = {33*tclk}
-.param t_end = {34*tclk}
+.param t_stb = {17*tclk}
+.param t_end = {18*tclk}
 
 * ----------------------------------------------------------------------------
 * Supply, reference and replica tail
@@ -50,6 +50,10 @@ rvc   vcs   vc  2meg
 * point moved by 0.1 mV at tt and by up to 1 mV for a 10 mV device shift.
 .options reltol=1e-4
 
+.csparam t_stop   = {t_end + 2u}
+.csparam t_before = {t_stb - 10n}
+.csparam t_after  = {t_end - 0.5u}
+
 .control
 save v(vc) v(vth) v(cmp) v(vdd)
 
@@ -66,11 +70,11 @@ set ones   = 0
 set zeros  = 0
 set undecided = 0
 
-repeat 12
+repeat 10
   let din = ($din_lo + $din_hi)/2
   set din = "$&din"
   alter vdin dc = $din
-  tran 1u 1037.6u uic
+  tran 1u $&t_stop uic
 
   * Start each result at a value no measure can give, so a failed measure
   * is seen here and not taken from the step before.
@@ -78,10 +82,10 @@ repeat 12
   let vc_x  = -9
   let vth_x = -9
   let vdd_x = -9
-  meas tran cmp_x find v(cmp) at=1037u
-  meas tran vc_x  find v(vc)  at=1007.07u
-  meas tran vth_x find v(vth) at=1007.07u
-  meas tran vdd_x find v(vdd) at=1037u
+  meas tran cmp_x find v(cmp) at=$&t_after
+  meas tran vc_x  find v(vc)  at=$&t_before
+  meas tran vth_x find v(vth) at=$&t_before
+  meas tran vdd_x find v(vdd) at=$&t_after
   let dv = vc_x - vth_x
   let ok = (cmp_x gt -1) and (vc_x gt 0) and (vth_x gt 0) and (vdd_x gt 0)
   let high = ok and (cmp_x gt 0.8*vdd_x)

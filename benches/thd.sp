@@ -27,7 +27,7 @@ XDUT    VDD 0 IN OUT IBIAS VREF EN CALEN IRST PH1 PH2 STROBE
 +       B0 B1 B2 B3 B4 CMP  nasbiquad_core
 
 .save v(out) v(done)
-.option method=gear
+.option method=gear klu
 .tran 2u {t_end} 0 10u
 
 .csparam half = {vdd / 2}

@@ -37,7 +37,7 @@ XDUT    VDD 0 IN OUT IBIAS VREF EN CALEN IRST PH1 PH2 STROBE
 
 .save v(in) v(out) v(en) v(done) v(b0) v(b1) v(b2) v(b3) v(b4) i(vdd)
 .save v(strobe) v(xdut.xcal.vc) v(xdut.xcal.vth)
-.option method=gear
+.option method=gear klu
 .tran 2u {t_end} 0 20u
 
 .csparam half = {vdd / 2}

@@ -30,7 +30,7 @@ XCAL    VDD 0 VREF CALEN IRST PH1 PH2 STROBE TAILR CMP         nasbiquad_calibra
 .probe  I(XBQ,7) I(XBQ,8)
 
 .save v(en) v(vdd) v(done) v(out)
-.option method=gear
+.option method=gear klu
 .tran 2u {t_end} 0 10u
 
 .csparam half = {vdd / 2}

@@ -165,10 +165,10 @@ decision_p1mv_ns    209       240       196
 offset_mv           0.113     0.547     0.097     0
 ==================  ========  ========  ========  ==============
 
-The comparator_offset testbench finds the trip point by a 12-step bisection
-of VC - VTH between -8 and +8 mV, each step a fresh transient with one
-strobe, and prints the VC - VTH at which the decision changes
-(``offset_mv``). Over 30 fixed mismatch seeds at tt (project row
+The comparator_offset testbench finds the trip point by a 10-step bisection
+of VC - VTH between -8 and +8 mV, each step a fresh transient of 17 cycles
+with one strobe, and prints the VC - VTH at which the decision changes
+(``offset_mv``) to within 16 uV. Over 30 fixed mismatch seeds at tt (project row
 ``comparator_offset``) the offset is 0.148 mV in the mean with a sigma of
 0.328 mV, so the mean plus three sigma is 1.13 mV against 0.55 mV, half a
 code on VC. That sigma is 0.84 % of the cutoff (0.328 mV against the 39 mV

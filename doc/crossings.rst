@@ -52,13 +52,11 @@ files changed since it. A run that crashes or prints no figure is listed as
 failed. The top testbench's mismatch samples are left out with
 ``--samples 0``, so every figure is a nominal run.
 
-Every figure in this note comes from simulation. All cells are simulated as
-schematics, except the OTA, which is simulated from its extracted layout
-because the sign-off configuration gives its layout. The calibration engine
-runs in d_cosim. The runs were made on commit 418513d with uncommitted changes
-to the OTA schematic and layout, the ladder schematic and the sign-off
-configuration, so they must be repeated with ``make crossings`` once those
-changes land.
+Every figure in this note comes from simulation. The OTA is simulated from
+its extracted layout and every other cell as a schematic, and the
+calibration engine runs in d_cosim. The figures come from one ``make
+crossings`` run on commit fd39302, started at 10:36 UTC on 2026-12-25, which
+took 20 minutes.
 
 The signoff tool judges every row at the corner given by ``--corner``, the
 rows restricted to tt included. The rows marked (tt) below are held at tt
@@ -75,8 +73,9 @@ Testbench         Figure              Value       Row and limit           Result
 ota_gm            itail_need_na       145.27      96.1 to 220 nA          met
 dac_range         itail_c0_na         94.73       at most 101.4 nA (tt)   met
 dac_range         itail_c31_na        217.01      at least 210 nA (tt)    met
-comparator_taps   out_p1mv            0           at least 1              **missed**
+comparator_taps   out_p1mv            1           at least 1              met
 comparator_taps   out_m1mv            0           at most 0               met
+comparator_taps   k_ratio             0.7725      no row                  printed
 integrator_step   vc_drop_mv          36.43       no row                  printed
 integrator_step   vc_offset_shift_mv  -0.0019     -0.1 to 0.1 mV          met
 engine_cosim      code                25          exactly 25              met
@@ -89,14 +88,13 @@ top               cal_ms              6.49        at most 4 ms (stretch)  missed
 top               p_uw                0.452       at most 1 uW (tt)       met
 ================  ==================  ==========  ======================  ======================
 
-The comparator reads 0 with VC 1 mV above VTH. The kickback dips VC by
-27.37 mV and VTH by 27.07 mV, so VC is only 0.69 mV above VTH at the bottom
-of the dip, and the comparator's systematic offset toward 0 is larger than
-that at this corner. The same testbench reads 1 at tt, ss_cold and ff_hot
-with the same netlists. The top testbench still calibrates to code 8 with
-fc 152.9 Hz. Its trials at codes 8 and 9 were decided with VC within 0.7 mV
-of VTH (dvc_mv of +0.66 and -0.27 mV), so an offset of this size can move
-the code by one step.
+The small MIM capacitors and the low UT take the code down to 8, still 8
+codes above the bottom of the DAC. The last trials were decided at
++0.66 mV (code 8) and -0.27 mV (code 9), so the cutoff lies 1.6 Hz inside
+the project row ``cutoff_centred``. The comparator, which read 0 at +1 mV
+here in an earlier run at ngspice's default tolerance, reads both signs
+right at reltol = 1e-4 and decides in 241 ns. The top testbench gives
+Q = 0.706 and an output offset of -0.78 mV.
 
 4 Fast, hot, low supply, passives high
 --------------------------------------
@@ -111,6 +109,7 @@ dac_range         itail_c0_na         95.74       at most 101.4 nA (tt)   met
 dac_range         itail_c31_na        219.34      at least 210 nA (tt)    met
 comparator_taps   out_p1mv            1           at least 1              met
 comparator_taps   out_m1mv            0           at most 0               met
+comparator_taps   k_ratio             0.7728      no row                  printed
 integrator_step   vc_drop_mv          28.70       no row                  printed
 integrator_step   vc_offset_shift_mv  -0.026      -0.1 to 0.1 mV          met
 engine_cosim      code                25          exactly 25              met
@@ -124,10 +123,10 @@ top               p_uw                0.664       at most 1 uW (tt)       met
 ================  ==================  ==========  ======================  ======================
 
 The code lands at 17, well inside the DAC, so the range of (24 + code)
-units covers this crossing. Note that ``itail_need_na`` is taken against the
-nominal 10.5 pF, so it leaves out the capacitor corner, which the top
-testbench's code includes. The top testbench gives Q = 0.668 here and 0.706
-at ss_cold_plow.
+units covers this crossing (finding D4 of the design review). Note that
+``itail_need_na`` is taken against the nominal 10.5 pF, so it leaves out the
+capacitor corner, which the top testbench's code includes. The top
+testbench gives Q = 0.668 and an output offset of -1.23 mV.
 
 5 Supply power at code 31
 -------------------------
@@ -159,13 +158,13 @@ expected for the top code, and 1.155 uW at ff_hot.
 6 Status
 --------
 
-The following were not met at the crossings:
+Every row that binds at the locked corners is met at both crossings, so no
+crossing case had to be added as a row or listed as open. The stretch row
+calibration_time_stretch is missed at both crossings (6.49 ms against
+4 ms), as at the locked corners.
 
-- comparator_plus_1mv at ss_cold_plow (out_p1mv = 0). The comparator's
-  margin must be mended, or the case listed as a row, before the corners
-  are closed.
-- calibration_time_stretch at both crossings (6.49 ms against 4 ms), as at
-  the locked corners.
+The power_code31 figures come from one ``make power-code31`` run on commit
+fd39302, started at 10:58 UTC on 2026-12-25.
 
 The thd, wake, noise and pm testbenches and the mismatch samples were not run
 at the crossings.

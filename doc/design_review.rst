@@ -74,10 +74,13 @@ The findings on the first whole circuit are listed below in the same form.
 |    | code 12 gives 151.4 Hz, and ff_hot at     |          |                                              |
 |    | code 9 (160.1 Hz) with the extracted OTA  |          |                                              |
 +----+-------------------------------------------+----------+----------------------------------------------+
-| R2 | One code moves VC by about 1.1 mV at the  | Serious  | R2_FIX                                       |
-|    | strobe, the comparator's margin at ff_hot |          |                                              |
-|    | was under 0.5 mV, and its offset sigma    |          |                                              |
-|    | was only an estimate (0.43 mV)            |          |                                              |
+| R2 | One code moves VC by about 1.1 mV at the  | Serious  | The offset is measured over 30 seeds: mean   |
+|    | strobe, the comparator's margin at ff_hot |          | 0.15 mV, sigma 0.33 mV, so mean plus three   |
+|    | was under 0.5 mV, and its offset sigma    |          | sigma is 1.13 mV against half a code         |
+|    | was only an estimate (0.43 mV)            |          | (0.55 mV). Three larger comparators raised   |
+|    |                                           |          | the kick-driven offset as much as they cut   |
+|    |                                           |          | the random one, so the 40/3 pair is kept and |
+|    |                                           |          | the row stays open                           |
 +----+-------------------------------------------+----------+----------------------------------------------+
 | R3 | From discharged nodes OUT reaches 0.9 V   | Minor    | None needed in the circuit. The wake bench   |
 |    | only about 5 ms after enable, and no      |          | also prints the time for OUT to come within  |
@@ -96,30 +99,35 @@ The findings on the first whole circuit are listed below in the same form.
 ----------
 
 The table names the test or run of this release that covers each finding, and
-the work still to come. Every run is on the schematic and is part of
-``signoff run signoff/nasbiquad.toml`` at tt, ss_cold and ff_hot unless the
-table says otherwise.
+the work still to come. Every run simulates the extracted OTA with the other
+cells as schematics and is part of ``signoff run signoff/nasbiquad.toml`` at
+tt, ss_cold and ff_hot, unless the table says otherwise. The crossings are
+run outside CI by ``make crossings`` and are recorded in the crossings note.
 
 +----+------------------------------------------------+-----------------------------------------------+
 | ID | Covered now                                    | Still to come                                 |
 +====+================================================+===============================================+
-| D1 | comparator_taps: the comparator through the    | the crossings and a mismatch run; the margin  |
-|    | real ladder taps at +1 mV and -1 mV, with the  | at ff_hot is under 0.5 mV                     |
-|    | kickback dip on VTH and VC; code_in_range:     |                                               |
-|    | top's code off both ends of the DAC            |                                               |
+| D1 | comparator_taps: the comparator through the    | an offset-cancelled comparator (R2)           |
+|    | real ladder taps at +1 mV and -1 mV, with the  |                                               |
+|    | kickback dip on VTH and VC, at every corner    |                                               |
+|    | and at both crossings; comparator_offset over  |                                               |
+|    | 30 seeds; code_in_range: top's code off both   |                                               |
+|    | ends of the DAC                                |                                               |
 +----+------------------------------------------------+-----------------------------------------------+
-| D2 | top starts from discharged nodes (supplies,    | the crossings                                 |
-|    | taps and capacitors at 0 V); integrator_step   |                                               |
-|    | with a 5 mV offset in the replica's input;     |                                               |
+| D2 | top starts from discharged nodes (supplies,    | none                                          |
+|    | taps and capacitors at 0 V) at every corner    |                                               |
+|    | and at both crossings; integrator_step with a  |                                               |
+|    | 5 mV offset in the replica's input;            |                                               |
 |    | cutoff_sigma over 30 seeds at tt               |                                               |
 +----+------------------------------------------------+-----------------------------------------------+
-| D3 | No node is held, so there is nothing to droop; | top at the fast, hot, low-supply crossing     |
-|    | top at ff_hot (70 C)                           |                                               |
+| D3 | No node is held, so there is nothing to droop; | none                                          |
+|    | top at ff_hot (70 C) and at the fast, hot,     |                                               |
+|    | low-supply crossing                            |                                               |
 +----+------------------------------------------------+-----------------------------------------------+
-| D4 | ota_gm: Gm against tail current at tt, ss_cold | top's code at both crossings                  |
-|    | and ff_hot, recorded in the OTA note;          |                                               |
-|    | dac_range: tail at codes 0, 12 and 31;         |                                               |
-|    | code_in_range at every corner                  |                                               |
+| D4 | ota_gm: Gm against tail current at tt, ss_cold | none                                          |
+|    | and ff_hot on the extracted OTA; dac_range:    |                                               |
+|    | tail at codes 0, 12 and 31; code_in_range at   |                                               |
+|    | every corner; top's code at both crossings     |                                               |
 +----+------------------------------------------------+-----------------------------------------------+
 | D5 | engine_bench (Verilator, no corners): stale    | engine reset test in Icarus                   |
 |    | code, abort, en high at reset, cal_req during  |                                               |
@@ -134,9 +142,27 @@ table says otherwise.
 |    | stopped; CI prints the ngspice time of every   |                                               |
 |    | bench run                                      |                                               |
 +----+------------------------------------------------+-----------------------------------------------+
-| D8 | pm: Tian probe in each filter OTA's feedback   | pm on the extracted OTA                       |
-|    | wire at code 0 and code 31                     |                                               |
+| D8 | pm: Tian probe in each filter OTA's feedback   | none                                          |
+|    | wire at code 0 and code 31, on the extracted   |                                               |
+|    | OTA                                            |                                               |
 +----+------------------------------------------------+-----------------------------------------------+
 | D9 | noise: .noise at the calibrated code, 0.5 to   | the model's noise budget                      |
 |    | 250 Hz, at 27 C and 70 C                       |                                               |
++----+------------------------------------------------+-----------------------------------------------+
+| R1 | cutoff_centred: top's cutoff within 150 Hz and | none                                          |
+|    | 3 % at every corner; ``make fc-code``: the     |                                               |
+|    | cutoff at every code at the three corners;     |                                               |
+|    | top prints VC - VTH at every strobe            |                                               |
++----+------------------------------------------------+-----------------------------------------------+
+| R2 | comparator_offset: 30 seeds at tt, not met and | an offset-cancelled comparator, which needs   |
+|    | pending; comparator_taps at reltol = 1e-4      | its own phases from the engine                |
++----+------------------------------------------------+-----------------------------------------------+
+| R3 | wake: out_settle_ms, the stretch row           | none                                          |
+|    | wake_out_settling, at every corner             |                                               |
++----+------------------------------------------------+-----------------------------------------------+
+| R4 | power_corners: the stretch row on top's power  | none                                          |
+|    | at every corner; ``make power-code31`` once at |                                               |
+|    | tt and ff_hot                                  |                                               |
++----+------------------------------------------------+-----------------------------------------------+
+| R5 | The design failure notes are numbered in order | none                                          |
 +----+------------------------------------------------+-----------------------------------------------+

@@ -192,6 +192,15 @@ estimated loads, and the later notes from runs with the extracted OTA.
    A 20 ns maximum step made integrator_step take 5 minutes. A 1 us step
    brings it to 10 s.
 
+4.6 CI over 30 minutes
+   With the extracted OTA and the comparator's 30-seed offset run, one
+   ``.ci/run`` on a clean clone took 40.5 minutes. Eight ngspice runs at once
+   each took about twice as long as one alone (433 s for a top run against
+   218 s), and the 33 top runs were 77 % of the bench time. The top, thd and
+   wake benches use the KLU solver, which made a top run 21 % faster with the
+   same code, cutoff and power, and the offset bench bisects in 10 steps of
+   17 cycles in place of 12 of 33.
+
 5 Layout
 --------
 
