@@ -12,7 +12,7 @@ nasbiquad distortion bench
 * The filter settles in a few ms after done, so one period from 20 ms is read.
 .param t_rst     = 50u
 .param t_en      = 100u
-.param t_clkstop = 9m
+.param t_clkstop = 8.2m
 .param t_sine    = 7m
 .param t_end     = 70.5m
 

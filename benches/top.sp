@@ -11,7 +11,7 @@ nasbiquad top bench
 * ----------------------------------------------------------------------------
 .param t_rst     = 50u
 .param t_en      = 100u
-.param t_clkstop = 9m
+.param t_clkstop = 8.2m
 .param t_end     = 34m
 
 VEN     ENS  0  PWL(0 0 {t_en} 0 {t_en + 10n} {vdd})

@@ -13,7 +13,7 @@ nasbiquad wake-up bench
 .param t_rst     = 50u
 .param t_en      = 100u
 .param t_off     = 7m
-.param t_clkstop = 9m
+.param t_clkstop = 8.2m
 .param t_wake    = 12m
 .param t_end     = 17m
 

@@ -136,15 +136,15 @@ junction is forward biased. The replica is unbiased at that time.
 
 The testbenches start from discharged nodes, with VREF at 1.2 V through
 1 kOhm and every engine signal through a sky130_fd_sc_hd__buf_1. The
-comparator figures come from the front-end cells as schematics with the
-extracted replica OTA and were made with the following command. The
-integrator figures further below predate the layout and the k = 17/22
-string.
+figures come from the front-end cells as schematics with the extracted
+replica OTA. The offset_mv row of the table was made by the first command
+below with the testbench of commit 66da297, and every other figure
+by the CI run of ``signoff run signoff/nasbiquad.toml`` on commit 66da297.
 
 ::
 
-    signoff sim signoff/nasbiquad.toml comparator_taps comparator_offset --corner tt,ss_cold,ff_hot --samples 0
-    signoff sim signoff/nasbiquad.toml integrator_step --corner tt --samples 0
+    signoff sim signoff/nasbiquad.toml comparator_offset --corner tt,ss_cold,ff_hot --samples 0
+    signoff run signoff/nasbiquad.toml
 
 The comparator_taps testbench holds the integrator idle, drives VC to
 VTH + 1 mV and VTH - 1 mV through 2 MOhm and strobes once for each sign.
@@ -162,18 +162,18 @@ dvc_mv              28.5      25.8      32.6
 k_ratio             0.7727    0.7725    0.7728    0.7727
 vth_drift_uv        23.7      120.1     2.0
 decision_p1mv_ns    209       240       196
-offset_mv           0.113     0.547     0.097     0
+offset_mv           0.129     0.552     0.107     0
 ==================  ========  ========  ========  ==============
 
 The comparator_offset testbench finds the trip point by a 10-step bisection
 of VC - VTH between -8 and +8 mV, each step a fresh transient of 17 cycles
 with one strobe, and prints the VC - VTH at which the decision changes
 (``offset_mv``) to within 16 uV. Over 30 fixed mismatch seeds at tt (project row
-``comparator_offset``) the offset is 0.148 mV in the mean with a sigma of
-0.328 mV, so the mean plus three sigma is 1.13 mV against 0.55 mV, half a
-code on VC. That sigma is 0.84 % of the cutoff (0.328 mV against the 39 mV
-that VC falls at the target), or CUTSHARE of the variance behind the
-cutoff's CUTSIGMA sigma. The row is not met and stays on the pending list,
+``comparator_offset``) the offset is 0.154 mV in the mean with a sigma of
+0.326 mV, so the mean plus three sigma is 1.13 mV against 0.55 mV, half a
+code on VC. That sigma is 0.84 % of the cutoff (0.326 mV against the 39 mV
+that VC falls at the target), or about 14 % of the variance behind the
+cutoff's 2.26 % sigma. The row is not met and stays on the pending list,
 because enlarging the pair raises the kick-driven offset faster than it
 cuts the random one (design failure note 2.9).
 
@@ -187,16 +187,16 @@ RST for 2, PH1 for 16, PH2 for 16) on the replica OTA with a 120 nA tail
 from the testbench, and then repeats the run with a 5 mV source in series
 with the replica's INP.
 
-====================  ============
-Figure                tt
-====================  ============
-vc_drop_mv            32.92
-vc_ratio              0.6544
-vc_drop_offset_mv     32.89
-vc_offset_shift_mv    -0.027
-====================  ============
+====================  ========  ========  ========
+Figure                tt        ss_cold   ff_hot
+====================  ========  ========  ========
+vc_drop_mv            32.47     28.72     36.41
+vc_ratio              0.6446    0.5702    0.7233
+vc_drop_offset_mv     32.44     28.72     36.37
+vc_offset_shift_mv    -0.029    0.006     -0.042
+====================  ========  ========  ========
 
-The 5 mV offset moves VC by 27 uV, or 0.08 % of the drop. The residual
+The 5 mV offset moves VC by 6 to 42 uV, or at most 0.12 % of the drop. The residual
 comes from the comparator gate on VC, which adds to Cr,eff in PH2 only.
 
 6. Threshold and cutoff against code

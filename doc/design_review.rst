@@ -51,7 +51,7 @@ The table gives each finding, its severity and its fix.
 |    | filter nodes, so fc was 7% low, Q 0.77    |          | OUT with 1 pF                                |
 +----+-------------------------------------------+----------+----------------------------------------------+
 | D7 | The CPU budget was half the real cost,    | Serious  | The top, thd and wake benches stop their     |
-|    | with thd the longest run                  |          | clock at 9 ms, the engine holds its code     |
+|    | with thd the longest run                  |          | clock at 8.2 ms, the engine holds its code   |
 |    |                                           |          | without a clock                              |
 +----+-------------------------------------------+----------+----------------------------------------------+
 | D8 | The phase margin estimate used the mirror | Minor    | About 65 degrees is expected from the outer  |
@@ -137,7 +137,7 @@ run outside CI by ``make crossings`` and are recorded in the crossings note.
 | D6 | top, thd, noise and pm all load OUT with 1 pF; | model of loads over corners                   |
 |    | top prints Q from the same fit as the cutoff   |                                               |
 +----+------------------------------------------------+-----------------------------------------------+
-| D7 | top, thd and wake stop their clock at 9 ms;    | none                                          |
+| D7 | top, thd and wake stop their clock at 8.2 ms;  | none                                          |
 |    | engine_bench holds the code with the clock     |                                               |
 |    | stopped; CI prints the ngspice time of every   |                                               |
 |    | bench run                                      |                                               |

@@ -199,7 +199,10 @@ estimated loads, and the later notes from runs with the extracted OTA.
    218 s), and the 33 top runs were 77 % of the bench time. The top, thd and
    wake benches use the KLU solver, which made a top run 21 % faster with the
    same code, cutoff and power, and the offset bench bisects in 10 steps of
-   17 cycles in place of 12 of 33.
+   17 cycles in place of 12 of 33. The next run still took CI2TIME, so
+   the clock of the top, thd and wake benches now stops at 8.2 ms in place
+   of 9 ms, still after the 8 ms limit, and the noise bench's calibration
+   run uses KLU too.
 
 5 Layout
 --------

@@ -31,6 +31,7 @@ VINDC   INSRC  0  PWL(0 0 20u 0.9)
 XDUT    VDD 0 IN OUT IBIAS VREF EN CALEN IRST PH1 PH2 STROBE
 +       B0 B1 B2 B3 B4 CMP  nasbiquad_core
 .save v(done) v(b0) v(b1) v(b2) v(b3) v(b4)
+.option klu
 .tran 2u 7.2m 0 20u
 .csparam half = {{vdd / 2}}
 .control
