@@ -194,15 +194,16 @@ estimated loads, and the later notes from runs with the extracted OTA.
 
 4.6 CI over 30 minutes
    With the extracted OTA and the comparator's 30-seed offset run, one
-   ``.ci/run`` on a clean clone took 40.5 minutes. Eight ngspice runs at once
-   each took about twice as long as one alone (433 s for a top run against
-   218 s), and the 33 top runs were 77 % of the bench time. The top, thd and
-   wake benches use the KLU solver, which made a top run 21 % faster with the
-   same code, cutoff and power, and the offset bench bisects in 10 steps of
-   17 cycles in place of 12 of 33. The next run still took CI2TIME, so
-   the clock of the top, thd and wake benches now stops at 8.2 ms in place
-   of 9 ms, still after the 8 ms limit, and the noise bench's calibration
-   run uses KLU too.
+   ``.ci/run`` on a clean clone took 40.5 minutes, while one to three other
+   ngspice runs shared the machine for about half of it. Eight ngspice runs
+   at once each took about twice as long as one alone (433 s for a top run
+   against 218 s), and the 33 top runs were 77 % of the bench time. The top,
+   thd and wake benches use the KLU solver, which made a top run 21 % faster
+   with the same code, cutoff and power, and the offset bench bisects in 10
+   steps of 17 cycles in place of 12 of 33. The next run still took
+   30.9 minutes, so the clock of the top, thd and wake benches now stops at
+   8.2 ms in place of 9 ms, still after the 8 ms limit, and the noise
+   bench's calibration run uses KLU too.
 
 5 Layout
 --------

@@ -28,7 +28,7 @@ Each Gm cell is a bulk-driven PMOS pair in weak inversion with series-parallel c
 
 ## Results
 
-The table lists the figures of one whole `signoff run signoff/nasbiquad.toml` (the run that `make test` makes, RUNREF) at the corners of the specification: tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C, and 30 fixed-seed mismatch samples at tt. The OTA is simulated from its drawn layout (C-only extraction) in every bench, and the DAC, integrator, ladder, comparator and the kit's buffer cells on every logic line from their schematics. The engine runs in d_cosim under Verilator.
+The table lists the figures of one whole `signoff run signoff/nasbiquad.toml` (the run that `make test` makes, here `.ci/run` on a clean clone of commit 4f8561e, which took 28.2 minutes on 8 cores) at the corners of the specification: tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C, and 30 fixed-seed mismatch samples at tt. The OTA is simulated from its drawn layout (C-only extraction) in every bench, and the DAC, integrator, ladder, comparator and the kit's buffer cells on every logic line from their schematics. The engine runs in d_cosim under Verilator.
 
 | Figure | Limit | tt | Worst over the corners | Bench | Netlist |
 |---|---|---|---|---|---|
@@ -40,14 +40,14 @@ The table lists the figures of one whole `signoff run signoff/nasbiquad.toml` (t
 | Calibration time, enable to done | 8 ms | 6.49 ms | 6.49 ms | top | OTA extracted |
 | Power, filter running, code held | 1 uW at tt | 0.571 uW | 0.759 uW (ff_hot, stretch row) | top | OTA extracted |
 | Output offset, OUT minus IN, 30 samples | none (stretch row) | -0.71 mV | three sigma 9.8 mV about the mean | top | OTA extracted |
-| Bias settling on wake-up, to 2% | 2 ms | 0.347 ms | 0.350 ms (ss_cold) | wake | OTA extracted |
-| OUT within 1 mV after wake-up | 2 ms (stretch row) | 3.41 ms | 3.78 ms (ff_hot), missed | wake | OTA extracted |
+| Bias settling on wake-up, to 2% | 2 ms | 0.338 ms | 0.350 ms (ss_cold) | wake | OTA extracted |
+| OUT within 1 mV after wake-up | 2 ms (stretch row) | 3.40 ms | 3.78 ms (ff_hot), missed | wake | OTA extracted |
 | THD, 50 mVpp at 20 Hz | -40 dB at ss_cold and ff_hot | | -58.8 dB (ss_cold), -61.4 dB (ff_hot) | thd | OTA extracted |
 | Output noise, 0.5 to 250 Hz, .noise estimate | 300 uVrms at tt | 73.9 uVrms (27 C) | 76.9 uVrms (70 C) | noise | OTA extracted |
 | Least phase margin of OTA1 and OTA2 in place, codes 0 and 31 | 50 deg | 66.2 deg | 65.3 deg (ff_hot) | pm | OTA extracted |
-| Comparator offset, mean and three sigma, 30 samples | within 0.55 mV (project row) | 0.15 mV mean, 0.33 mV sigma | 1.13 mV, missed | comparator_offset | schematic |
+| Comparator offset, mean and three sigma, 30 samples | within 0.55 mV (project row) | 0.15 mV mean, 0.33 mV sigma | 1.13 mV, missed | comparator_offset | comparator schematic |
 
-The project rows on the blocks (comparator decisions at +1 and -1 mV through the ladder taps, chopping, DAC range, the OTA's tail need and the engine in d_cosim) are met at every corner. The tail that the extracted OTA needs for the target Gm is 145.3, 145.3 and 147.1 nA at tt, ss_cold and ff_hot. `signoff run signoff/nasbiquad_ota.toml` ends SIGNOFF PASS. Both locked faults and the layout fault are caught.
+The project rows on the blocks (comparator decisions at +1 and -1 mV through the ladder taps, chopping, DAC range, the OTA's tail need and the engine in d_cosim) are met at every corner. The tail that the extracted OTA needs for the target Gm is 145.3, 145.3 and 147.1 nA at tt, ss_cold and ff_hot. `signoff run signoff/nasbiquad_ota.toml` ends SIGNOFF PASS. The planted faults (C1 and C2 swapped, the engine's stale code, one input well of the drawn OTA tied to the wrong input) are all caught.
 
 Outside CI, `make crossings` runs each block's shortest bench and the top bench at ss, 0 C, 1.62 V with the passives low and at ff, 70 C, 1.62 V with the passives high, where every binding row is met (codes 8 and 17, 152.9 and 148.9 Hz). `make fc-code` gives the cutoff at every code at the three corners, and `make power-code31` the power at code 31 (0.851 uW at tt, 1.155 uW at ff_hot, 1.98 V). The notes in doc/ give these runs.
 
