@@ -271,6 +271,13 @@ def test_settling_absolute_band_is_not_a_share():
     assert band < share
 
 
+def test_settling_needs_a_positive_tolerance():
+    time = np.linspace(0, 20e-3, 401)
+    signal = 0.9 - 0.3 * np.exp(-time / 1e-3)
+    with pytest.raises(MeasurementError):
+        measure.settling_time(time, signal, 0.0, 18e-3, 0.0, absolute=True)
+
+
 def test_settling_unsettled_fails():
     time = np.linspace(0, 10e-3, 2001)
     signal = 1 + time
