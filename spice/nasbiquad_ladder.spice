@@ -46,9 +46,9 @@ xrs22 s21   VCM   VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
 * 17 units against the 22 of the step segment set k = 0.773. The replica's
 * output mirror lags each input swap by two to three cycles, so it
 * integrates 12 to 15 % less charge than Gm*T implies, and more at 70 C
-* where the mirror is slowest. k puts the effective target of the search
-* about half a code above 150 Hz with the extracted OTA, and was set from
-* VC - VTH at each strobe of the top bench at tt, ss_cold and ff_hot.
+* where the mirror is slowest. k was set from VC - VTH at each strobe of
+* the top bench with the extracted OTA, so that the calibrated cutoff lies
+* within 3 % of 150 Hz at tt, ss_cold and ff_hot.
 xrk1  VCM   k1    VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
 xrk2  k1    k2    VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
 xrk3  k2    k3    VSS sky130_fd_pr__res_xhigh_po_2p85 l=7.82
