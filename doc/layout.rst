@@ -70,7 +70,8 @@ as six fingers of 15 um each, which stay in the same model bin as one
 ========
 
 ``make layout`` writes the GDS, and ``make layout-png`` the picture above.
-The results of ``signoff run signoff/nasbiquad_ota.toml`` are listed below.
+The results of ``signoff run signoff/nasbiquad_ota.toml`` are listed below,
+as the CI run of commit 4f8561e gave them.
 
 ==================================== ===============================================
 Check                                Result
@@ -138,9 +139,9 @@ Tail needed (``itail_need_na``) 144.8 nA   145.3 nA
 Phase margin (``pm_deg``)       65.4 deg   66.2 deg
 =============================== ========== ==========
 
-The schematic figures are from the OTA transconductance note (section 2) and
-from the Results section of the project overview. The extracted ones were
-made by these commands::
+The schematic figures come from runs with the estimated loads, made before
+the layout existed (design failure note 1.1 and the first whole-circuit
+sign-off run). The extracted ones were made by these commands::
 
     signoff sim signoff/nasbiquad.toml ota_gm --corner tt --out build/layout/gm_tt
     signoff sim signoff/nasbiquad.toml pm --corner tt --out build/layout/pm_tt
