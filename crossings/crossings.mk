@@ -33,8 +33,13 @@ define crossings_run
 	done
 endef
 
-define crossings_pairs
-$(foreach corner,$(2),$(foreach bench,$(1),$(bench):$(corner)))
+# Summary of the runs of benches $(1) at corners $(2), written to file $(3)
+define crossings_summary
+	@{ cat $(CROSSINGS_DIR)/tree.txt ; echo ; \
+	  $(PYTHON) crossings/summary.py $(CROSSINGS_DIR) \
+	  $(foreach corner,$(2),$(foreach bench,$(1),$(bench):$(corner))) ; } \
+	  > $(CROSSINGS_DIR)/$(3) ; status=$$? ; \
+	  cat $(CROSSINGS_DIR)/$(3) ; exit $$status
 endef
 
 # ----------------------------------------------------------------------------
@@ -43,16 +48,8 @@ endef
 
 crossings: cosim layout
 	$(call crossings_run,$(CROSSINGS_BENCHES),$(CROSSINGS_CORNERS))
-	@{ cat $(CROSSINGS_DIR)/tree.txt ; echo ; \
-	  $(PYTHON) crossings/summary.py $(CROSSINGS_DIR) \
-	  $(call crossings_pairs,$(CROSSINGS_BENCHES),$(CROSSINGS_CORNERS)) ; } \
-	  > $(CROSSINGS_DIR)/summary.txt ; status=$$? ; \
-	  cat $(CROSSINGS_DIR)/summary.txt ; exit $$status
+	$(call crossings_summary,$(CROSSINGS_BENCHES),$(CROSSINGS_CORNERS),summary.txt)
 
 power-code31: cosim layout
 	$(call crossings_run,power_code31,$(POWER_CORNERS))
-	@{ cat $(CROSSINGS_DIR)/tree.txt ; echo ; \
-	  $(PYTHON) crossings/summary.py $(CROSSINGS_DIR) \
-	  $(call crossings_pairs,power_code31,$(POWER_CORNERS)) ; } \
-	  > $(CROSSINGS_DIR)/power_code31.txt ; status=$$? ; \
-	  cat $(CROSSINGS_DIR)/power_code31.txt ; exit $$status
+	$(call crossings_summary,power_code31,$(POWER_CORNERS),power_code31.txt)
