@@ -6,13 +6,15 @@ PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES    := $(shell nproc)
 
-.PHONY: all run test pytest signoff fc-code clean
+.PHONY: all run test pytest signoff fc-code model-records clean
 
 all: cosim
 
 include rtl/engine.mk
 include layout/layout.mk
 include crossings/crossings.mk
+include flow/flow.mk
+include datasheet/datasheet.mk
 
 # ----------------------------------------------------------------------------
 # Calibrate at typical
@@ -44,6 +46,25 @@ fc-code: cosim
 	  | awk 'BEGIN { print "code   tt_hz    ss_cold_hz  ff_hot_hz" } \
 	         { sub("fc_c", "", $$1) ; printf "%-6s %-8s %-11s %s\n", $$1, $$3, $$6, $$9 }' \
 	  | tee build/fc_code/summary.txt
+
+# ----------------------------------------------------------------------------
+# Long records of the model at the three corners
+# ----------------------------------------------------------------------------
+# Code sweep, fixed-seed mismatch sweep, linearity and noise bands, outside
+# CI. Each corner's printout is kept in build/model_records/CORNER.txt.
+
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-records:
+	@mkdir -p build/model_records
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/nasbiquad.toml model_records --corner $$corner -j 1 \
+	    --out build/model_records/$$corner > build/model_records/$$corner.log 2>&1 || \
+	    { cat build/model_records/$$corner.log ; exit 1 ; } ; \
+	  cp build/model_records/$$corner/spec/model_records/$$corner/command.log \
+	    build/model_records/$$corner.txt ; \
+	  grep '^[a-z_0-9]* = ' build/model_records/$$corner.txt ; \
+	done
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

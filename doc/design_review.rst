@@ -129,13 +129,17 @@ run outside CI by ``make crossings`` and are recorded in the crossings note.
 |    | tail at codes 0, 12 and 31; code_in_range at   |                                               |
 |    | every corner; top's code at both crossings     |                                               |
 +----+------------------------------------------------+-----------------------------------------------+
-| D5 | engine_bench (Verilator, no corners): stale    | engine reset test in Icarus                   |
+| D5 | engine_bench (Verilator, no corners): stale    | none                                          |
 |    | code, abort, en high at reset, cal_req during  |                                               |
 |    | calibration, stopped clock, true codes 00000   |                                               |
-|    | and 11111                                      |                                               |
+|    | and 11111; engine_reset (Icarus): no output    |                                               |
+|    | unknown after a reset with unknown inputs      |                                               |
 +----+------------------------------------------------+-----------------------------------------------+
-| D6 | top, thd, noise and pm all load OUT with 1 pF; | model of loads over corners                   |
-|    | top prints Q from the same fit as the cutoff   |                                               |
+| D6 | top, thd, noise and pm all load OUT with 1 pF; | none                                          |
+|    | top prints Q from the same fit as the cutoff;  |                                               |
+|    | model: C1 and C2 with every port of the OTAs   |                                               |
+|    | and the load, against the transistors at every |                                               |
+|    | corner                                         |                                               |
 +----+------------------------------------------------+-----------------------------------------------+
 | D7 | top, thd and wake stop their clock at 8.2 ms;  | none                                          |
 |    | engine_bench holds the code with the clock     |                                               |
@@ -146,8 +150,10 @@ run outside CI by ``make crossings`` and are recorded in the crossings note.
 |    | wire at code 0 and code 31, on the extracted   |                                               |
 |    | OTA                                            |                                               |
 +----+------------------------------------------------+-----------------------------------------------+
-| D9 | noise: .noise at the calibrated code, 0.5 to   | the model's noise budget                      |
-|    | 250 Hz, at 27 C and 70 C                       |                                               |
+| D9 | noise: .noise at the calibrated code, 0.5 to   | none                                          |
+|    | 250 Hz, at 27 C and 70 C; model: each OTA's    |                                               |
+|    | .noise through its own path to OUT, and the    |                                               |
+|    | noise in bands from ``make model-records``     |                                               |
 +----+------------------------------------------------+-----------------------------------------------+
 | R1 | cutoff_centred: top's cutoff within 150 Hz and | none                                          |
 |    | 3 % at every corner; ``make fc-code``: the     |                                               |

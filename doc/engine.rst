@@ -252,6 +252,63 @@ cal_ms includes the 56 us from en to the start edge, because rst_n is held
 past the first clock edge. The engine itself takes 212 cycles.
 
 The engine also runs inside the whole circuit in the top, thd, wake and noise
-benches. Not run yet: the Icarus reset test (engine_reset) and the stock
-OpenROAD flow at the slow and fast corners (engine_flow). No slack or area
-figure exists yet.
+benches.
+
+7 Reset test
+------------
+
+The reset test (``tb/engine/nasbiquad_cal_reset_tb.sv``, run by
+``make engine_reset`` under Icarus with ``-g2012``) holds two copies of the
+engine that differ only in en. Before reset every input is X or Z, and
+through the reset pulse clk, en, cal_req and cmp cycle through X, 0, Z and 1,
+so the clock makes edges of every kind. After release one copy has en low
+and the other en high, while cal_req and cmp keep cycling. Each of the 22
+output bits is counted once if it is X or Z at any sample after reset, and
+the count is printed as ``unknown_outputs``. With en high the engine is
+still in its 32 settling cycles at the last sample, where cmp is never
+read, so an unknown output can only come from a register that reset missed.
+
+Inputs are only X or Z before reset, because a defined level at a clock edge
+could load a register that reset misses and hide it. Icarus takes the else
+branch of an unknown condition, so a missing reset of state, count, trial or
+pending does not reach an output and is not seen by this test. The
+reset_values and en_at_reset checks of engine_bench cover those four. The
+planted copy in ``tests/faults/engine_reset_missing.patch``, which leaves
+code out of the reset, gives 10 unknown outputs, and a Python test applies
+it to a copy of the tree on every run of ``make pytest``.
+
+8 Physical implementation
+-------------------------
+
+``flow/run_flow.py`` (``make engine_flow``) runs the stock OpenROAD flow of
+the PDK's sky130hd platform on nasbiquad_cal from the RTL, with the slang
+front end, in build/flow. The clock is 32.768 kHz (30517.578 ns). The flow
+repairs at two Liberty corners, ss_100C_1v60 and ff_n40C_1v95, with a hold
+margin of 0.1 ns, and the SDC derates every cell and net by 5 % (0.95 early,
+1.05 late). Inputs and outputs carry a delay of a quarter of the period.
+The script then runs the PDK's KLayout deck (front end, back end and grid
+rules) on the final GDS, and times the routed design from 6_final.odb and
+6_final.spef with one corner loaded at a time.
+
+``violations`` adds the router's DRC count, the nets that break the antenna
+rule and the KLayout deck's items. The figures of ``make engine_flow`` on
+this tree are listed below.
+
+=========================  ====================================
+Figure                     Value
+=========================  ====================================
+violations                 0
+Worst setup slack          22885.40 ns (slow corner)
+Worst hold slack           0.1855 ns (fast corner)
+Cell area                  1570 um2 (core 4115 um2, die 5512 um2)
+Power, slow corner         1.05 uW, 91.5 % of it leakage at 100 C
+Power, fast corner         0.171 uW
+Run time                   about 2 minutes on 8 cores
+=========================  ====================================
+
+The power is the flow's report with OpenSTA's default activity (each input
+switching 0.1 times a period, propagated through the logic) at 32.768 kHz.
+The slow Liberty corner is at 100 C, above the 0 to 70 C of the filter,
+and the PDK's sky130hd views hold no corner at 70 C, so no figure of the
+engine's power over the filter's own range was made. The engine's power is
+not part of the filter's power row, because d_cosim draws no current.

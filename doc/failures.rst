@@ -205,6 +205,14 @@ estimated loads, and the later notes from runs with the extracted OTA.
    8.2 ms in place of 9 ms, still after the 8 ms limit, and the noise
    bench's calibration run uses KLU too.
 
+4.7 Noise band short of 250 Hz
+   The noise testbench swept .noise at 40 points a decade from 0.5 to 250 Hz,
+   and ngspice ends such a sweep on the last grid point below its stop, here
+   236.6 Hz, so vn_uvrms left out the top of the band (73.9 uVrms at tt and
+   27 C, about 75 uVrms with it). The sweep now stops just past the first
+   grid point at or above 250 Hz (250.6 Hz), and the model reads its OTA
+   noise on a grid that must cover 0.5 to 250 Hz exactly.
+
 5 Layout
 --------
 
@@ -212,3 +220,49 @@ estimated loads, and the later notes from runs with the extracted OTA.
    With the rings' contacts at full cover, the six-finger input devices got
    clashing contacts where the ring sides meet, and Magic's DRC failed. The
    ring contacts are set to 90 % cover.
+
+6 Model
+-------
+
+6.1 Cutoff equation 5 % low
+   The first model took Gm/(2 pi sqrt(C1 C2)) with each OTA's input and output
+   capacitance added to its node, and gave 144.1 Hz at code 12 at tt against
+   151.2 Hz on the transistors, with Q 0.665 against 0.686. The OTA's output
+   current has a capacitive part, 0.41 pF from each input through the wells
+   and the tail, which acts as a zero in the follower. Each OTA is now a
+   measured 3 x 3 port admittance, and the three nodes are solved together.
+   The error at code 12 fell to 0.27 %.
+
+6.2 Replica lag from a trial out of rest
+   The lag was first taken from trials that started from the operating point.
+   At ff_hot the model then read VC 1.3 to 1.5 mV above the transistors and
+   found code 9 where the calibration found 7, a 6.1 % error in the cutoff.
+   The output mirror and the DAC's bias line still carry the trial before,
+   since each code change pulls the bias line through the units' overlap
+   capacitance. A replay of the calibration's own trials (16, 8, 4, 6, 7) in
+   the front end alone gave the transistors' VC within 0.04 mV. The model
+   bench now runs five trials (6, 6, 20, 20, 6), takes the lag from the second
+   trial at each code and the share carried over a step up and a step down
+   from the others, and the search reads the drop of each trial after the one
+   before. ff_hot now finds code 7, 0.29 % from the transistors.
+
+6.3 DC sweeps too slow for the bench
+   A DC sweep of Gm against tail current took about 1 s a point, 168 s for
+   162 points, and a 61 x 61 sweep of the OTA's current never finished. Gm is
+   now read at seven codes by an operating point and an AC run each, and the
+   large-signal table comes from a slow transient ramp of the common mode
+   with 13 OTAs at fixed differences, which takes 5 s.
+
+6.4 OTA table fit at ff_hot
+   At ff_hot the polynomial fit of the OTA's current missed the table by
+   20 pA, because below a common mode of 0.45 V the pair leaves its region
+   and the current turns over at large differences. The fit now spans 0.45 to
+   1.35 V, which covers every input the THD search reaches.
+
+6.5 Comparator trip point at ss_cold
+   At ss_cold the model finds code 16 where the calibration finds 17, a 1.9 %
+   error in the cutoff against the 3 % row. The model takes the comparator's
+   trip point from the comparator_offset testbench (0.54 mV), where VC is fed
+   through 2 MOhm with no trial before the strobe. The calibration kept code
+   17, so its comparator tripped below the VC - VTH that the model gives for
+   that trial. The row is met, so this is left as it is and recorded.

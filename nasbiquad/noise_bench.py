@@ -9,6 +9,7 @@ output noise of .noise from 0.5 to 250 Hz. ngspice devices are silent in
 transient, so this is a .noise estimate of the running filter.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -16,6 +17,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BAND_HZ = (0.5, 250.0)
+POINTS_PER_DECADE = 40
 NGSPICE_LIMIT_S = 1800
 
 CALIBRATION = """nasbiquad noise bench, calibration
@@ -67,9 +69,10 @@ XBOFF   0      0 0 VDDB VDDB  OFF   sky130_fd_sc_hd__buf_1
 {bits}
 XDUT    VDD 0 IN OUT IBIAS VREF EN OFF OFF OFF OFF OFF
 +       B0 B1 B2 B3 B4 CMP  nasbiquad_core
-.noise v(out) VINDC dec 40 {low} {high}
+.noise v(out) VINDC dec {points} {low} {high}
 .control
 run
+wrdata noise_spectrum.dat noise1.onoise_spectrum
 setplot noise2
 let vn_uvrms = onoise_total * 1e6
 print vn_uvrms
@@ -108,6 +111,17 @@ def figure(output, name):
     return float(found[0])
 
 
+def sweep_stop(low, high, points):
+    """Stop of a decade sweep whose last point is the first at or above high.
+
+    ngspice ends a decade sweep on the last grid point below its stop, which
+    for 0.5 to 250 Hz at 40 points a decade is 236.6 Hz. Ending on the next
+    point keeps the whole band in the integral, and adds at most one step.
+    """
+    steps = math.ceil(points * math.log10(high / low) - 1e-9)
+    return low * 10 ** (steps / points) * (1 + 1e-6)
+
+
 def harness_text():
     path = os.path.join(ROOT, "benches", "nasbiquad_harness.spice")
     with open(path) as handle:
@@ -139,7 +153,8 @@ def main():
             f"XBB{bit}   {'VDDB' if code >> bit & 1 else '0   '}   0 0 VDDB VDDB  B{bit}    sky130_fd_sc_hd__buf_1"
             for bit in range(5))
         output = ngspice("noise.sp", NOISE.format(
-            header=header, netlist=netlist, root=ROOT, bits=bits, low=BAND_HZ[0], high=BAND_HZ[1]))
+            header=header, netlist=netlist, root=ROOT, bits=bits, points=POINTS_PER_DECADE,
+            low=BAND_HZ[0], high=sweep_stop(*BAND_HZ, POINTS_PER_DECADE)))
         noise = figure(output, "vn_uvrms")
     except BenchError as error:
         print(f"noise bench: {error}", file=sys.stderr)

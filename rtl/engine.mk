@@ -56,4 +56,26 @@ engine_bench: $(ENGINE_BENCH_BIN)
 	  status=$$? ; cat $(ENGINE_BENCH_DIR)/run.log ; \
 	  test $$status -eq 0 && grep -q '^failures = [0-9][0-9]*$$' $(ENGINE_BENCH_DIR)/run.log
 
+# ----------------------------------------------------------------------------
+# Reset test
+# ----------------------------------------------------------------------------
+
+ENGINE_RESET_TB   := tb/engine/nasbiquad_cal_reset_tb.sv
+ENGINE_RESET_DIR  := build/engine_reset
+ENGINE_RESET_BIN  := $(ENGINE_RESET_DIR)/nasbiquad_cal_reset_tb.vvp
+
+.PHONY: engine_reset
+
+$(ENGINE_RESET_BIN): $(ENGINE_RTL) $(ENGINE_RESET_TB)
+	mkdir -p $(ENGINE_RESET_DIR)
+	iverilog -g2012 -Wall -s nasbiquad_cal_reset_tb -o $@ $^ > $(ENGINE_RESET_DIR)/build.log 2>&1 || \
+	  { cat $(ENGINE_RESET_DIR)/build.log ; rm -f $@ ; exit 1 ; }
+
+# As with the bench, a run without its count line has crashed or stopped
+# early, and fails.
+engine_reset: $(ENGINE_RESET_BIN)
+	vvp -n $(ENGINE_RESET_BIN) > $(ENGINE_RESET_DIR)/run.log 2>&1 ; \
+	  status=$$? ; cat $(ENGINE_RESET_DIR)/run.log ; \
+	  test $$status -eq 0 && grep -q '^unknown_outputs = [0-9][0-9]*$$' $(ENGINE_RESET_DIR)/run.log
+
 .DEFAULT_GOAL := $(ENGINE_SAVED_GOAL)

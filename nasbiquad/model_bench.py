@@ -1,0 +1,764 @@
+# ============================================================================
+# model_bench.py  block runs, the model, and a transistor check
+# ============================================================================
+"""Model bench of the filter at one corner.
+
+Block runs give the model its parameters: the DAC's tails, each OTA's Gm
+and port capacitances at every code, the unit capacitor, the ladder taps,
+the replica's drop at two codes, the OTA's noise and large-signal current,
+and the spread of sampled unit devices. The model then predicts the
+calibrated code and cutoff. The whole circuit is calibrated on transistors
+in the same run, and the cutoff at its code is compared with the model's.
+"""
+
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from nasbiquad import measure, model
+from nasbiquad.noise_bench import (BenchError, CALIBRATION, figure, harness_text,
+                                   ngspice, sweep_stop)
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# ----------------------------------------------------------------------------
+# Design constants
+# ----------------------------------------------------------------------------
+
+CLOCK_HZ = 32768.0
+PHASE_CYCLES = 16                 # each of PH1 and PH2
+TARGET_HZ = 150.0
+TYPICAL_CODE = 12                 # code of the tt calibration, held by a part never calibrated
+LAG_CODES = (6, 20)
+AC_HZ = 100.0
+SOURCE_OHM = 10e3
+NOISE_BAND_HZ = (0.5, 250.0)
+NOISE_POINTS = 20
+THD_HZ = 20.0
+THD_AMPLITUDE_V = 0.025           # 50 mVpp
+SAMPLES = 16
+UNIT_CURRENT_A = 4e-9
+SAMPLE_SEED = 20261
+COMPARATOR_BRANCH_A = 0.4e-6      # half the comparator's limited tail
+
+
+# ----------------------------------------------------------------------------
+# Netlist counts
+# ----------------------------------------------------------------------------
+
+def read(path):
+    with open(os.path.join(ROOT, path)) as handle:
+        return handle.read()
+
+
+def subckt(text, name):
+    found = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise BenchError(f"no subcircuit {name}")
+    return found.group(0)
+
+
+def mim_units(text, node_a, node_b):
+    pattern = rf"^x\S+\s+{node_a}\s+{node_b}\s+sky130_fd_pr__cap_mim_m3_1\s+w=17\.17\s+l=17\.17\s*$"
+    return len(re.findall(pattern, text, re.MULTILINE | re.IGNORECASE))
+
+
+def fixed_capacitor(text, node):
+    """Sum of the plain capacitors from node to ground, in farads."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+    total = 0.0
+    for value, unit in re.findall(rf"^c\S+\s+{node}\s+(?:VSS|0)\s+([0-9.]+)([fpn])\s*$", text,
+                                  re.MULTILINE | re.IGNORECASE):
+        total += float(value) * scale[unit.lower()]
+    return total
+
+
+def device_model(path, name, nodes):
+    """Model and parameters of one instance, as the netlist gives them."""
+    found = re.search(rf"^{name}\s+(.*)$", read(path), re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise BenchError(f"no instance {name} in {path}")
+    fields = found.group(1).split()
+    if len(fields) <= nodes:
+        raise BenchError(f"instance {name} in {path} has no model")
+    return " ".join(fields[nodes:])
+
+
+def netlist_counts():
+    biquad = subckt(read("spice/nasbiquad_core.spice"), "nasbiquad_biquad")
+    integrator = subckt(read("spice/nasbiquad_integrator.spice"), "nasbiquad_integrator")
+    harness = read("benches/nasbiquad_harness.spice")
+    ladder = subckt(read("spice/nasbiquad_ladder.spice"), "nasbiquad_ladder")
+    counts = {
+        "step_units": len(re.findall(r"^xrs\d+\s", ladder, re.MULTILINE | re.IGNORECASE)),
+        "threshold_units": len(re.findall(r"^xrk\d+\s", ladder, re.MULTILINE | re.IGNORECASE)),
+        "c1_units": mim_units(biquad, "N1", "VSS"),
+        "c2_units": mim_units(biquad, "OUT", "VSS"),
+        "cr_units": mim_units(integrator, "pa", "VC"),
+        "c1_fixed": fixed_capacitor(biquad, "N1"),
+        "c2_fixed": fixed_capacitor(biquad, "OUT") + fixed_capacitor(harness, "OUT"),
+    }
+    if min(counts["c1_units"], counts["c2_units"], counts["cr_units"],
+           counts["step_units"], counts["threshold_units"]) < 1:
+        raise BenchError(f"capacitor units not found: {counts}")
+    return counts
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+PREAMBLE = """{title}
+.include {header}
+.include {netlist}
+VDD     VDD    0      {{vdd}}
+VDDB    VDDB   0      {{vdd}}
+IBIAS   IBIAS  0      20n
+RBIAS   IBIAS  0      1G
+VREFS   VREFS  0      1.2
+RREF    VREFS  VREF   1k
+VCM     CM     0      0.9
+"""
+
+BITS = """VB0     BS0    0      0
+VB1     BS1    0      0
+VB2     BS2    0      0
+VB3     BS3    0      0
+VB4     BS4    0      0
+XBB0    BS0    0 0 VDDB VDDB  B0  sky130_fd_sc_hd__buf_1
+XBB1    BS1    0 0 VDDB VDDB  B1  sky130_fd_sc_hd__buf_1
+XBB2    BS2    0 0 VDDB VDDB  B2  sky130_fd_sc_hd__buf_1
+XBB3    BS3    0 0 VDDB VDDB  B3  sky130_fd_sc_hd__buf_1
+XBB4    BS4    0 0 VDDB VDDB  B4  sky130_fd_sc_hd__buf_1
+"""
+
+# Two DACs at the same code feed five OTAs. Three have every port on its
+# own source at 0.9 V, with the AC on INP, INN or OUT, and give the ports'
+# admittance. The replica sees VSTEP and VCM from the ladder in both orders.
+BLOCKS = PREAMBLE + BITS + """VHI     HI     0      {{vdd}}
+ISPARE  ISPARE 0      20n
+RSPARE  ISPARE 0      1G
+XDAC    VDD 0 IBIAS HI HI B0 B1 B2 B3 B4 TA1 TA2 TAR  nasbiquad_dac
+XDACS   VDD 0 ISPARE HI HI B0 B1 B2 B3 B4 TSC TSX TSR  nasbiquad_dac
+VAT1    TA1    T1     0
+VAT2    TA2    T2     0
+VATR    TAR    TR     0
+XLAD    0 VREF HI LCM LSTEP LTH  nasbiquad_ladder
+
+VIP1    P1     0      DC 0.9 AC 1
+VIN1    N1     0      0.9
+XOTA1   VDD 0 P1 N1 O1 T1  nasbiquad_ota
+VO1     O1     0      0.9
+VIP2    P2     0      0.9
+VIN2    N2     0      DC 0.9 AC 1
+XOTA2   VDD 0 P2 N2 O2 T2  nasbiquad_ota
+VO2     O2     0      0.9
+VIPC    PC     0      0.9
+VINC    NC     0      0.9
+VATC    TSC    TC     0
+XOTAC   VDD 0 PC NC OC TC  nasbiquad_ota
+VOC     OC     0      DC 0.9 AC 1
+XOTAR   VDD 0 LSTEP LCM OR TR  nasbiquad_ota
+VOR     OR     LCM    0
+XOTAS   VDD 0 LCM LSTEP OS TSR  nasbiquad_ota
+VOS     OS     LCM    0
+VTSX    TSX    0      0.8
+
+VCU     CU     0      DC 0 AC 1
+XCU     CU     0      {unit_cap}
+.control
+op
+let vstep = v(lstep)
+let vcm = v(lcm)
+let vth = v(lth)
+print vstep vcm vth
+ac lin 1 {ac_hz} {ac_hz}
+let yunit = imag(i(vcu))
+print yunit
+{codes}
+.endc
+.end
+"""
+
+CODE_STEP = """alter vb0 dc = {b0}
+alter vb1 dc = {b1}
+alter vb2 dc = {b2}
+alter vb3 dc = {b3}
+alter vb4 dc = {b4}
+op
+let tail1_c{code} = i(vat1)
+let tail2_c{code} = i(vat2)
+let tailr_c{code} = i(vatr)
+let tailc_c{code} = i(vatc)
+let iplus_c{code} = i(vor)
+let iminus_c{code} = i(vos)
+print tail1_c{code} tail2_c{code} tailr_c{code} tailc_c{code} iplus_c{code} iminus_c{code}
+ac lin 1 {ac_hz} {ac_hz}
+{admittance}
+"""
+
+# The tails add over the bits, and Gm is smooth in the tail, so these codes
+# give every code.
+DAC_CODES = (0, 1, 2, 4, 8, 16, 31)
+
+# Sources on INP, INN and OUT of the fixture that drives each port
+PORT_SOURCES = {0: ("vip1", "vin1", "vo1"), 1: ("vip2", "vin2", "vo2"), 2: ("vipc", "vinc", "voc")}
+
+
+def admittance_lines(code):
+    lines, names = [], []
+    for col, sources in PORT_SOURCES.items():
+        for row, source in enumerate(sources):
+            lines.append(f"let g{row}{col}_c{code} = -real(i({source}))")
+            lines.append(f"let b{row}{col}_c{code} = -imag(i({source}))")
+            names += [f"g{row}{col}_c{code}", f"b{row}{col}_c{code}"]
+    lines.append("print " + " ".join(names))
+    return "\n".join(lines)
+
+# Trials in the engine's timing on the replica, with the code changed at
+# the start of each RST as the engine does: RST for 2 cycles, PH1 and PH2
+# for 16 each, the strobe for 1 and the read for 1. The run starts from the
+# operating point at the first code.
+REPLICA = PREAMBLE + """VHI     HI     0      {{vdd}}
+{sources}
+XBB0    BS0    0 0 VDDB VDDB  B0  sky130_fd_sc_hd__buf_1
+XBB1    BS1    0 0 VDDB VDDB  B1  sky130_fd_sc_hd__buf_1
+XBB2    BS2    0 0 VDDB VDDB  B2  sky130_fd_sc_hd__buf_1
+XBB3    BS3    0 0 VDDB VDDB  B3  sky130_fd_sc_hd__buf_1
+XBB4    BS4    0 0 VDDB VDDB  B4  sky130_fd_sc_hd__buf_1
+XBRST   RSTS   0 0 VDDB VDDB  RST   sky130_fd_sc_hd__buf_1
+XBPH1   PH1S   0 0 VDDB VDDB  PH1   sky130_fd_sc_hd__buf_1
+XBPH2   PH2S   0 0 VDDB VDDB  PH2   sky130_fd_sc_hd__buf_1
+XBSTB   STBS   0 0 VDDB VDDB  STB   sky130_fd_sc_hd__buf_1
+XDAC    VDD 0 IBIAS HI HI B0 B1 B2 B3 B4 TA1 TA2 TR  nasbiquad_dac
+XLAD    0 VREF HI VCMR VSTEP VTH  nasbiquad_ladder
+XINT    VDD 0 VCMR VSTEP RST PH1 PH2 VP VN VO VC  nasbiquad_integrator
+XCMP    VDD 0 VC VTH STB CMP  nasbiquad_comparator
+XOTAR   VDD 0 VP VN VO TR  nasbiquad_ota
+VTA1    TA1    0      0.8
+VTA2    TA2    0      0.8
+XBCMP   CMP    0 0 VDDB VDDB  CMPB  sky130_fd_sc_hd__buf_1
+.control
+tran 0.5u {t_end}
+{measures}
+.endc
+.end
+"""
+
+# The second trial at each code follows one at the same code, and the
+# third and fifth follow a step up and a step down.
+REPLICA_TRIALS = (6, 6, 20, 20, 6)
+TRIAL_CYCLES = 36
+FIRST_TRIAL_CYCLE = 2
+EDGE_S = 2e-9
+
+
+def pulse_source(name, node, windows, vdd):
+    """PWL source high in each window of (start, stop) seconds."""
+    points = ["0 0"]
+    for start, stop in windows:
+        points += [f"{start:.9g} 0", f"{start + EDGE_S:.9g} {vdd}",
+                   f"{stop:.9g} {vdd}", f"{stop + EDGE_S:.9g} 0"]
+    return f"{name:<7} {node:<6} 0  PWL({' '.join(points)})"
+
+
+def step_source(name, node, levels, times):
+    """PWL source that takes levels[k] from times[k] on."""
+    points = [f"0 {levels[0]}"]
+    for level, previous, time in zip(levels[1:], levels, times[1:]):
+        points += [f"{time:.9g} {previous}", f"{time + EDGE_S:.9g} {level}"]
+    return f"{name:<7} {node:<6} 0  PWL({' '.join(points)})"
+
+# Large-signal current of OTAs at fixed input differences, each on the
+# tail of the model's code, while both inputs ramp slowly together. OTA2
+# drives a noiseless load from the DAC for its output noise.
+OTA = PREAMBLE + BITS + """VHI     HI     0      {{vdd}}
+VSW     SW     0      PWL(0 {low} {ramp} {high})
+{copies}
+XDAC    VDD 0 IBIAS HI HI B0 B1 B2 B3 B4 T1 T2 TAR  nasbiquad_dac
+VTAR    TAR    0      0.8
+VT1     T1     0      0.8
+VP2     P2     0      DC 0.9 AC 1
+XOTA2   VDD 0 P2 CM O2 T2  nasbiquad_ota
+RL2     O2     CM     {load} noisy=0
+.control
+set wr_singlescale
+set wr_vecnames
+{bits}
+tran {sample} {ramp} 0 {sample}
+wrdata {folder}/ota_table.dat {currents}
+noise v(o2) vp2 dec {noise_points} {noise_low} {noise_high}
+setplot noise1
+wrdata {folder}/ota_noise.dat inoise_spectrum
+.endc
+.end
+"""
+
+OTA_COPY = """ITL{k}   VDD    TL{k}  {tail:.6g}
+VDP{k}   PL{k}  SW     {half:.6g}
+VDN{k}   SW     NL{k}  {half:.6g}
+XOL{k}   VDD 0 PL{k} NL{k} OL{k} TL{k}  nasbiquad_ota
+VOL{k}   OL{k}  0      0.9
+"""
+
+DIFFERENCES_V = (-0.2, -0.12, -0.07, -0.04, -0.02, -0.01, 0.0, 0.01, 0.02, 0.04, 0.07, 0.12, 0.2)
+RAMP_V = (0.35, 1.45)
+RAMP_S = 110e-3
+RAMP_SAMPLE_S = 1e-3
+
+# Spread of unit devices: each instance draws its own mismatch.
+SAMPLED = """nasbiquad model bench, sampled units
+{header}
+.include {netlist}
+VDD     VDD    0      {{vdd}}
+VDDB    VDDB   0      {{vdd}}
+VHI     HI     0      {{vdd}}
+VCM     CM     0      0.9
+{devices}
+.control
+op
+{ops}
+ac lin 1 {ac_hz} {ac_hz}
+{acs}
+.endc
+.end
+"""
+
+# Held code and an AC sweep of the whole core, calibration off.
+RESPONSE = """nasbiquad model bench, held code
+.include {header}
+.include {netlist}
+.include {root}/spice/nasbiquad_core.spice
+VDD     VDD    0      {{vdd}}
+VDDB    VDDB   0      {{vdd}}
+IBIAS   IBIAS  0      20n
+RBIAS   IBIAS  0      1G
+VREFS   VREFS  0      1.2
+RREF    VREFS  VREF   1k
+VINDC   INSRC  0      DC 0.9 AC 1
+RIN     INSRC  IN     10k
+CLOAD   OUT    0      1p
+XBEN    VDDB   0 0 VDDB VDDB  EN    sky130_fd_sc_hd__buf_1
+XBOFF   0      0 0 VDDB VDDB  OFF   sky130_fd_sc_hd__buf_1
+{bits}
+XDUT    VDD 0 IN OUT IBIAS VREF EN OFF OFF OFF OFF OFF
++       B0 B1 B2 B3 B4 CMP  nasbiquad_core
+.ac dec 200 1 2k
+.control
+run
+meas ac gain_dc find vdb(out) at=1
+let level = gain_dc - 3
+meas ac fc_found when vdb(out)=$&level fall=1
+let fc_hz = fc_found
+print fc_hz
+.endc
+.end
+"""
+
+
+def bit_levels(code, vdd):
+    return {f"b{bit}": vdd if code >> bit & 1 else 0 for bit in range(5)}
+
+
+def held_bits(code):
+    return "\n".join(
+        f"XBB{bit}   {'VDDB' if code >> bit & 1 else '0   '}   0 0 VDDB VDDB  B{bit}    sky130_fd_sc_hd__buf_1"
+        for bit in range(5))
+
+
+def printed(output, name):
+    return figure(output, name)
+
+
+# ----------------------------------------------------------------------------
+# Block runs
+# ----------------------------------------------------------------------------
+
+def run_blocks(env):
+    codes = "".join(CODE_STEP.format(code=code, ac_hz=AC_HZ, admittance=admittance_lines(code),
+                                     **bit_levels(code, env["vdd"]))
+                    for code in DAC_CODES)
+    output = ngspice("blocks.sp", BLOCKS.format(
+        title="nasbiquad model bench, blocks", codes=codes, ac_hz=AC_HZ,
+        unit_cap=device_model("spice/nasbiquad_core.spice", "XC1_0", 2), **env))
+    omega = 2 * math.pi * AC_HZ
+    blocks = {
+        "vstep": printed(output, "vstep"), "vcm": printed(output, "vcm"),
+        "vth": printed(output, "vth"), "c_unit": -printed(output, "yunit") / omega,
+    }
+    measured = {name: np.array([printed(output, f"{name}_c{code}") for code in DAC_CODES])
+                for name in ("tail1", "tail2", "tailr", "tailc", "iplus", "iminus")}
+    conductance = np.array([[[printed(output, f"g{row}{col}_c{code}") for col in range(3)]
+                             for row in range(3)] for code in DAC_CODES])
+    capacitance = np.array([[[printed(output, f"b{row}{col}_c{code}") for col in range(3)]
+                             for row in range(3)] for code in DAC_CODES]) / omega
+
+    # tails at every code from the single bits, checked at code 31
+    for bank in model.BANKS:
+        tails = model.tails_from_bits(dict(zip(DAC_CODES, measured[bank])))
+        if abs(tails[31] / measured[bank][-1] - 1) > 0.005:
+            raise BenchError(f"{bank}: the bits' currents do not add up at code 31")
+        blocks[bank] = tails
+
+    # The ports' admittance of OTA1 and OTA2 at every code, each column read
+    # against the tail of the fixture that drove it
+    fixture_tails = (measured["tail1"], measured["tail2"], measured["tailc"])
+    for ota, bank in (("ota1", "tail1"), ("ota2", "tail2")):
+        blocks[ota] = [port_admittance(conductance, capacitance, fixture_tails, tail)
+                       for tail in blocks[bank]]
+    blocks["gm1"] = np.array([ota.gm for ota in blocks["ota1"]])
+    blocks["gm2"] = np.array([ota.gm for ota in blocks["ota2"]])
+
+    step = blocks["vstep"] - blocks["vcm"]
+    chord = (measured["iplus"] - measured["iminus"]) / (2 * step)
+    blocks["gmr"] = model.smooth_in_tail(measured["tailr"], chord, blocks["tailr"])
+
+    for name in model.BANKS + ("gm1", "gm2", "gmr"):
+        if np.any(blocks[name] <= 0):
+            raise BenchError(f"{name} is not positive at every code")
+    if np.any(capacitance[:, [0, 1, 2], [0, 1, 2]] <= 0):
+        raise BenchError("an OTA port has no positive capacitance")
+    if blocks["c_unit"] <= 0 or step <= 0 or blocks["vth"] >= blocks["vcm"]:
+        raise BenchError("unit capacitor or ladder taps out of order")
+    return blocks
+
+
+def port_admittance(conductance, capacitance, fixture_tails, tail):
+    """An OTA's port admittance at one tail, from the fixtures' codes.
+
+    Gm is a smooth fit in the tail, and the smaller terms are read between
+    the measured codes.
+    """
+    g, c = np.zeros((3, 3)), np.zeros((3, 3))
+    for col, tails in enumerate(fixture_tails):
+        for row in range(3):
+            g[row, col] = np.interp(tail, tails, conductance[:, row, col])
+            c[row, col] = np.interp(tail, tails, capacitance[:, row, col])
+    for col in (0, 1):
+        g[2, col] = model.smooth_in_tail(fixture_tails[col], conductance[:, 2, col], tail)
+    return model.PortAdmittance(g, c)
+
+
+def run_replica(env, trials):
+    """VCM - VC and VCM - VTH just before each trial's strobe."""
+    period = 1 / CLOCK_HZ
+    starts = [(FIRST_TRIAL_CYCLE + TRIAL_CYCLES * k) * period for k in range(len(trials))]
+    vdd = env["vdd"]
+    sources = [
+        pulse_source("VRSTS", "RSTS", [(t, t + 2 * period) for t in starts], vdd),
+        pulse_source("VPH1S", "PH1S", [(t + 2 * period, t + 18 * period) for t in starts], vdd),
+        pulse_source("VPH2S", "PH2S", [(t + 18 * period, t + 34 * period) for t in starts], vdd),
+        pulse_source("VSTBS", "STBS", [(t + 34 * period, t + 35 * period) for t in starts], vdd),
+    ]
+    for bit in range(model.BITS):
+        levels = [vdd if code >> bit & 1 else 0 for code in trials]
+        sources.append(step_source(f"VB{bit}", f"BS{bit}", levels, starts))
+
+    measures = []
+    for k, start in enumerate(starts):
+        at = start + 34 * period - 0.2e-6
+        measures += [f"meas tran vc_t{k}  find v(vc)   at={at:.9g}",
+                     f"meas tran vcm_t{k} find v(vcmr) at={at:.9g}",
+                     f"meas tran vth_t{k} find v(vth)  at={at:.9g}",
+                     f"let drop_t{k} = vcm_t{k} - vc_t{k}",
+                     f"let threshold_t{k} = vcm_t{k} - vth_t{k}",
+                     f"print drop_t{k} threshold_t{k}"]
+    output = ngspice("replica.sp", REPLICA.format(
+        title="nasbiquad model bench, replica", sources="\n".join(sources),
+        t_end=starts[-1] + 35 * period, measures="\n".join(measures), **env))
+    return ([printed(output, f"drop_t{k}") for k in range(len(trials))],
+            [printed(output, f"threshold_t{k}") for k in range(len(trials))])
+
+
+def run_comparator(env):
+    """Trip point of the comparator through the live taps, from its own bench.
+
+    The deck of the comparator_offset bench is run with this corner's models
+    and cells in place of its own includes, and with a narrower search of
+    seven steps over -2 to 2 mV, which still resolves 31 uV.
+    """
+    lines = read("benches/comparator_offset.sp").splitlines()
+    body = [line for line in lines[1:] if not re.match(r"^\.include\s+spice/", line, re.IGNORECASE)]
+    if len(body) != len(lines) - 5:
+        raise BenchError("comparator_offset deck does not include its four cells as expected")
+    text = "\n".join(body) + "\n"
+    for old, new in (("set din_lo = -8m", "set din_lo = -2m"), ("set din_hi = 8m", "set din_hi = 2m"),
+                     ("repeat 10", "repeat 7")):
+        if text.count(old) != 1:
+            raise BenchError(f"comparator_offset deck has no single line '{old}'")
+        text = text.replace(old, new)
+    text = "\n".join(["nasbiquad model bench, comparator", f".include {env['header']}",
+                      f".include {env['netlist']}", text])
+    return 1e-3 * figure(ngspice("comparator.sp", text), "offset_mv")
+
+
+def run_ota(env, code, tail, folder, band=NOISE_BAND_HZ):
+    levels = bit_levels(code, env["vdd"])
+    bits = "\n".join(f"alter vb{bit} dc = {levels[f'b{bit}']}" for bit in range(5))
+    copies = "".join(OTA_COPY.format(k=k, tail=tail, half=difference / 2)
+                     for k, difference in enumerate(DIFFERENCES_V))
+    currents = " ".join(f"i(vol{k})" for k in range(len(DIFFERENCES_V)))
+    ngspice("ota.sp", OTA.format(
+        title="nasbiquad model bench, OTA", bits=bits, noise_points=NOISE_POINTS, copies=copies, currents=currents,
+        low=RAMP_V[0], high=RAMP_V[1], ramp=RAMP_S, sample=RAMP_SAMPLE_S, load="1G",
+        folder=folder, noise_low=band[0], noise_high=sweep_stop(*band, NOISE_POINTS), **env))
+
+    # current at each difference, resampled onto an even common-mode grid
+    columns = measure.read_wrdata(os.path.join(folder, "ota_table.dat"))
+    time = columns.pop("time")
+    if len(columns) != len(DIFFERENCES_V):
+        raise BenchError(f"OTA table has {len(columns)} currents")
+    # the ends of the ramp are left out, where the pair leaves its region
+    common = np.linspace(RAMP_V[0] + 0.1, RAMP_V[1] - 0.1, 91)
+    ramp = RAMP_V[0] + (RAMP_V[1] - RAMP_V[0]) * time / RAMP_S
+    table = np.array([np.interp(common, ramp, np.real(values)) for values in columns.values()])
+    ota = model.Transconductor(DIFFERENCES_V, common, table)
+
+    spectrum = measure.read_wrdata(os.path.join(folder, "ota_noise.dat"))
+    frequency, density = (np.real(values) for values in spectrum.values())
+    return ota, frequency, density
+
+
+def sampled_devices():
+    """Unit devices for the spread runs, with their measuring sources."""
+    pair = device_model("spice/nasbiquad_comparator.spice", "xm1", 4)
+    resistor = device_model("spice/nasbiquad_ladder.spice", "xrs1", 3)
+    capacitor = device_model("spice/nasbiquad_core.spice", "XC1_0", 2)
+    unit = device_model("spice/nasbiquad_dac.spice", "xu1c0", 4)
+    lines, ops, acs = [], [], []
+    for k in range(SAMPLES):
+        # OTA on an ideal tail, Gm read at OUT
+        lines += [f"ITO{k} VDD TO{k} {{itail}}",
+                  f"VPO{k} PO{k} 0 DC 0.9 AC 1",
+                  f"XOS{k} VDD 0 PO{k} CM OO{k} TO{k} nasbiquad_ota",
+                  f"VOO{k} OO{k} 0 0.9"]
+        acs.append(f"let gm_s{k} = real(i(voo{k}))")
+        # MIM unit
+        lines += [f"VCS{k} CS{k} 0 DC 0 AC 1",
+                  f"XCS{k} CS{k} 0 {capacitor}"]
+        acs.append(f"let cap_s{k} = imag(i(vcs{k}))")
+        # ladder unit at its tap voltage
+        lines += [f"VRS{k} RS{k} 0 0.9",
+                  f"XRS{k} RS{k} 0 0 {resistor}"]
+        ops.append(f"let res_s{k} = i(vrs{k})")
+        # comparator input device, diode-connected at half the tail
+        lines += [f"IPS{k} VDD GS{k} {COMPARATOR_BRANCH_A}",
+                  f"XPS{k} GS{k} GS{k} 0 0 {pair}"]
+        ops.append(f"let vgs_s{k} = v(gs{k})")
+        # DAC unit mirrored from a unit diode at one unit's current
+        lines += [f"IUS{k} UG{k} 0 {UNIT_CURRENT_A}",
+                  f"XUA{k} UG{k} UG{k} VDD VDD {unit}",
+                  f"XUB{k} UD{k} UG{k} VDD VDD {unit}",
+                  f"VUS{k} UD{k} 0 0.8"]
+        ops.append(f"let unit_s{k} = i(vus{k})")
+    names = ([f"res_s{k}" for k in range(SAMPLES)] + [f"vgs_s{k}" for k in range(SAMPLES)]
+             + [f"unit_s{k}" for k in range(SAMPLES)])
+    ops.append("print " + " ".join(names))
+    acs.append("print " + " ".join([f"gm_s{k}" for k in range(SAMPLES)]
+                                   + [f"cap_s{k}" for k in range(SAMPLES)]))
+    return "\n".join(lines), "\n".join(ops), "\n".join(acs)
+
+
+def mismatch_header(header_path):
+    """The corner's header with the kit's mismatch on and a fixed seed."""
+    with open(header_path) as handle:
+        text = handle.read()
+    text, switched = re.subn(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", ".param MC_MM_SWITCH=1",
+                             text, flags=re.MULTILINE | re.IGNORECASE)
+    text, seeded = re.subn(r"^\.option\s+seed\s*=\s*\d+\s*$", f".option seed={SAMPLE_SEED}",
+                           text, flags=re.MULTILINE | re.IGNORECASE)
+    if switched != 1 or seeded != 1:
+        raise BenchError("header has no single MC_MM_SWITCH or seed line to set")
+    return text
+
+
+def run_sampled(env, code, tail, units):
+    devices, ops, acs = sampled_devices()
+    text = SAMPLED.format(header=mismatch_header(env["header"]), netlist=env["netlist"],
+                          devices=devices.replace("{itail}", f"{tail:.6g}"),
+                          ops=ops, acs=acs, ac_hz=AC_HZ, vdd="{vdd}")
+    output = ngspice("sampled.sp", text)
+
+    def spread(prefix, count=SAMPLES):
+        values = np.array([printed(output, f"{prefix}_s{k}") for k in range(count)])
+        return values
+
+    relative = lambda values: 100 * np.std(values, ddof=1) / abs(np.mean(values))
+    vgs = spread("vgs")
+    pairs = vgs[0::2] - vgs[1::2]
+    # a mirrored unit carries the spread of two devices
+    unit_pct = relative(spread("unit")) / math.sqrt(2)
+    return {
+        "gm_pct": relative(spread("gm")),
+        "cap_unit_pct": relative(spread("cap")),
+        "res_unit_pct": relative(spread("res")),
+        "comparator_mv": 1e3 * np.sqrt(np.mean(pairs ** 2)),
+        # units of one bank add, and the shared reference cancels between banks
+        "bank_pct": unit_pct / math.sqrt(units),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Transistor check
+# ----------------------------------------------------------------------------
+
+def calibrate_on_transistors(env):
+    output = ngspice("calibration.sp", CALIBRATION.format(
+        header=env["header"], netlist=env["netlist"], root=ROOT, harness=harness_text()))
+    if figure(output, "done") != 1:
+        raise BenchError("calibration on transistors did not finish")
+    return int(round(figure(output, "code")))
+
+
+def cutoff_on_transistors(env, code):
+    output = ngspice(f"response_c{code}.sp", RESPONSE.format(
+        header=env["header"], netlist=env["netlist"], root=ROOT, bits=held_bits(code)))
+    return figure(output, "fc_hz")
+
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+def grounded_capacitors(blocks, counts):
+    """C1 and C2 from the netlist: MIM units, wire estimates and the load."""
+    unit = blocks["c_unit"]
+    return (counts["c1_units"] * unit + counts["c1_fixed"],
+            counts["c2_units"] * unit + counts["c2_fixed"])
+
+
+def filter_at(blocks, counts, code):
+    """Cutoff and effective poles of the biquad at one code."""
+    c1, c2 = grounded_capacitors(blocks, counts)
+    ota1, ota2 = blocks["ota1"][code], blocks["ota2"][code]
+    return (model.response_cutoff(ota1, ota2, c1, c2, SOURCE_OHM),
+            model.effective_poles(ota1, ota2, c1, c2, SOURCE_OHM))
+
+
+def bench_environment():
+    """Corner settings from signoff, and a run folder set up for ngspice."""
+    try:
+        env = {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+        }
+        folder = os.environ["SIGNOFF_DIR"]
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"{error} is not set or not a number") from error
+    os.chdir(folder)
+    with open(".spiceinit", "w") as handle:
+        handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    return env, folder
+
+
+def build_model(env, folder):
+    """Block runs, then the model's calibration, filter, noise and linearity."""
+    counts = netlist_counts()
+    blocks = run_blocks(env)
+    step = blocks["vstep"] - blocks["vcm"]
+    period = 2 * PHASE_CYCLES / CLOCK_HZ
+    cr = counts["cr_units"] * blocks["c_unit"]
+
+    # Replica lag from the trials. A trial after one at the same code gives
+    # the lag at that code, and the steps up and down the share of the
+    # change in replica current that the mirror still carries.
+    drops, thresholds = run_replica(env, REPLICA_TRIALS)
+    threshold = float(np.mean(thresholds))
+    charge = blocks["gmr"] * step * period / cr
+    low, high = REPLICA_TRIALS[1], REPLICA_TRIALS[3]
+    lags = [1 - drops[1] / charge[low], 1 - drops[3] / charge[high]]
+    lag = model.lag_fit([blocks["tailr"][low], blocks["tailr"][high]], lags)
+    static = np.array([model.replica_drop(blocks["gmr"][code], step, period, cr,
+                                          lag(blocks["tailr"][code]))
+                       for code in range(model.CODES)])
+    memory = ((drops[2] - static[high]) / (charge[low] - charge[high]),
+              (drops[4] - static[low]) / (charge[high] - charge[low]))
+    drop = model.history_drops(static, charge, *memory)
+    offset = run_comparator(env)
+    code = model.search(drop, threshold - offset)
+
+    # the filter at that code, at the typical code and one code up
+    fc, poles = filter_at(blocks, counts, code)
+    fc_typical, _ = filter_at(blocks, counts, TYPICAL_CODE)
+    neighbour, _ = filter_at(blocks, counts, min(code + 1, model.CODES - 1))
+    step_pct = 100 * abs(neighbour / fc - 1)
+    dnl = max(float(np.max(np.abs(model.dnl(blocks[name])))) for name in model.BANKS)
+
+    # noise and linearity of the OTA at the model's code
+    ota1, ota2 = blocks["ota1"][code], blocks["ota2"][code]
+    c1, c2 = grounded_capacitors(blocks, counts)
+    table, frequency, density = run_ota(env, code, blocks["tail1"][code], folder)
+    noise, _, _ = model.output_noise(frequency, density, ota1, ota2, c1, c2, SOURCE_OHM,
+                                     env["temp"], NOISE_BAND_HZ)
+    distortion = lambda amplitude: model.distortion_db(table, poles["c1"], poles["c2"], 0.9,
+                                                       amplitude, THD_HZ)
+    largest = model.largest_input(distortion)
+
+    # residual after calibration
+    spread = run_sampled(env, code, blocks["tail1"][code],
+                         blocks["tail1"][code] / (blocks["tail1"][1] - blocks["tail1"][0]))
+    ladder_pct = spread["res_unit_pct"] * math.sqrt(1 / counts["step_units"]
+                                                    + 1 / counts["threshold_units"])
+    sigma, parts = model.residual_sigma(
+        step_pct, spread["comparator_mv"], 1e3 * threshold, spread["gm_pct"],
+        spread["bank_pct"], spread["cap_unit_pct"],
+        (counts["c1_units"], counts["c2_units"], counts["cr_units"]), ladder_pct)
+
+    return {
+        "counts": counts, "blocks": blocks, "drop": drop, "threshold": threshold,
+        "lag": lag, "memory": memory, "offset": offset, "code": code, "fc": fc, "poles": poles, "fc_typical": fc_typical,
+        "dnl": dnl, "table": table, "noise_frequency": frequency, "noise_density": density,
+        "noise": noise, "thd": distortion(THD_AMPLITUDE_V), "largest": largest,
+        "spread": spread, "sigma": sigma, "sigma_parts": parts, "c1": c1, "c2": c2,
+    }
+
+
+def main():
+    try:
+        env, folder = bench_environment()
+        found = build_model(env, folder)
+
+        # the same corner on transistors
+        code_tran = calibrate_on_transistors(env)
+        fc_tran = cutoff_on_transistors(env, code_tran)
+    except (BenchError, measure.MeasurementError, ValueError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    code = found["code"]
+    figures = {
+        "code_model": code,
+        "code_tran": code_tran,
+        "fc_model_hz": found["fc"],
+        "fc_tran_hz": fc_tran,
+        "fc_error_pct": 100 * abs(found["fc"] / fc_tran - 1),
+        "fc_uncal_pct": 100 * (found["fc_typical"] / TARGET_HZ - 1),
+        "q_model": found["poles"]["q"],
+        "c1_effective_pf": 1e12 * found["poles"]["c1"],
+        "c2_effective_pf": 1e12 * found["poles"]["c2"],
+        "lag_pct": 100 * found["lag"](found["blocks"]["tailr"][code]),
+        "threshold_mv": 1e3 * found["threshold"],
+        "comparator_offset_mv": 1e3 * found["offset"],
+        "memory_up_pct": 100 * found["memory"][0],
+        "memory_down_pct": 100 * found["memory"][1],
+        "drop_mv": 1e3 * found["drop"][code][code],
+        "dnl_codes": found["dnl"],
+        "sigma_model_pct": found["sigma"],
+        **{f"sigma_{name}_pct": value for name, value in found["sigma_parts"].items()},
+        "vn_model_uvrms": 1e6 * found["noise"],
+        "thd_model_db": found["thd"],
+        "amp_max_mv": 1e3 * found["largest"],
+        "dr_model_db": 20 * math.log10(found["largest"] / math.sqrt(2) / found["noise"]),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -74,7 +74,7 @@ make test
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and `vlnggen`, Verilator 5, Magic, Netgen and KLayout, GNU make, Python 3 with NumPy and pytest, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and the design is not signed off.
+The project needs ngspice 45 with d_cosim and `vlnggen`, Verilator 5, Icarus Verilog 12 or later, Magic, Netgen and KLayout, Yosys with its slang front end and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make, Python 3 with NumPy, pytest and matplotlib, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, and the design is not signed off.
 
 ## Layout of the repository
 
@@ -83,10 +83,12 @@ The project needs ngspice 45 with d_cosim and `vlnggen`, Verilator 5, Magic, Net
 | `spice/` | the five leaf cells and the top level `nasbiquad_core`, one hand-written SPICE file each (the DAC is typed out by `gen_dac.py`) |
 | `layout/` | the OTA's Magic script, its make rules and the picture's generator |
 | `crossings/` | the configuration and make rules of the runs at the range crossings, outside CI |
-| `rtl/` | the calibration engine, its d_cosim wrapper and the make rules that build them |
-| `tb/engine/` | the engine's self-checking bench and its model of the replica and comparator |
+| `rtl/` | the calibration engine, its d_cosim wrapper and the make rules that build them and run its benches |
+| `tb/engine/` | the engine's self-checking bench with its model of the replica and comparator, and its reset test in Icarus |
+| `flow/` | the engine's settings and script for the stock OpenROAD flow |
 | `benches/` | ngspice decks of the block and whole-circuit benches |
-| `nasbiquad/` | measurement code (cutoff, THD, phase margin, settling) and the noise bench |
-| `tests/` | tests of the measurement code, and planted faults in `tests/faults/` |
+| `nasbiquad/` | measurement code (cutoff, THD, phase margin, settling), the noise bench, the model of errors and noise with its bench and long records, and the datasheet's plots |
+| `datasheet/` | the make rules of the datasheet's runs and plots |
+| `tests/` | tests of the measurement code and the model, the engine's reset test against its planted bug, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the filter and of the drawn OTA, the locked limits and the pending list |
-| `doc/` | design notes, the design review table and the design failures |
+| `doc/` | the datasheet and its plots, design notes, the design review table and the design failures |
