@@ -2,9 +2,9 @@
 .. datasheet.rst  nasbiquad datasheet
 .. ===========================================================================
 
-=========================================================
+==========================================================
 nasbiquad: self-calibrating 150 Hz low-pass filter, SKY130
-=========================================================
+==========================================================
 
 1 Description
 =============
@@ -125,13 +125,45 @@ VC - VTH at each strobe.
 
 The table gives every figure with its limit, its value at each corner and its
 source. The figures come from the whole run of ``signoff run
-signoff/nasbiquad.toml`` that CI made on commit CIRUN. In the source column,
+signoff/nasbiquad.toml`` that CI made on a clean clone of commit 469582e. In the source column,
 "extracted" means the whole circuit with the OTAs from their C-only layout
 extraction and the other cells as schematics, "schematic" a block from its
 schematic, and "model" the model of errors and noise. Project rows are marked
 (p), and stretch rows (s).
 
-FIGURES_TABLE
+==================================  ===============  ========  ========  ========  =================
+Parameter                           Limit            tt        ss_cold   ff_hot    Source
+==================================  ===============  ========  ========  ========  =================
+Cutoff after calibration (Hz)       135 to 165       151.7     148.7     151.5     top, extracted
+Cutoff, centred (p) (Hz)            145.5 to 154.5   151.7     148.7     151.5     top, extracted
+Cutoff sigma over mean, 30 seeds    4 % at tt        2.26 %                        top, extracted
+Q after calibration                                  0.686     0.672     0.701     top, extracted
+Code after calibration (p)          1 to 30          12        17        7         top, extracted
+Enable to done (ms)                 8 (4, s)         6.49      6.49      6.49      top, extracted
+Bias within 2 % on wake-up (ms)     2                0.338     0.350     0.328     wake, extracted
+OUT within 1 mV on wake-up (s)(ms)  2, missed        3.40      3.35      3.78      wake, extracted
+THD, 50 mVpp at 20 Hz (dB)          -40                        -58.8     -61.4     thd, extracted
+Output noise, 27 C (uVrms)          300 (150, s)     75.1                          noise, .noise
+Output noise, 70 C (uVrms)          300 (150, s)     78.3                          noise, .noise
+Least phase margin, codes 0, 31     50 deg           66.2      67.0      65.3      pm, extracted
+Output offset, 3 sigma (s) (mV)     none             9.8                           top, extracted
+Comparator offset, mean + 3 sigma   0.55 mV (p)      1.13,                         comparator_offset,
+                                                     missed                        schematic
+Comparator at +1 and -1 mV (p)      1 and 0          1, 0      1, 0      1, 0      comparator_taps
+Tail for the target Gm (p) (nA)     96.1 to 220      145.3     145.3     147.1     ota_gm, extracted
+DAC tail, codes 0 and 31 (p) (nA)   101.4, 210       96.1,                         dac_range
+                                                     220.1
+Replica offset shift (p) (mV)       0.1              -0.029    0.006     -0.042    integrator_step
+Model against transistors           3 %              0.27 %    1.91 %    0.29 %    model
+Cutoff at code 12 (s)               none             +1.1 %    -11.8 %   +15.5 %   model
+Model's sigma after calibration                      1.80 %    1.81 %    1.83 %    model
+DAC step error (p) (code)           0.5              0.002                         model
+Engine bench, failed checks         0                0                             Verilator
+Engine reset, unknown outputs       0                0                             Icarus
+Engine routing violations           0                0                             OpenROAD flow
+Engine setup slack, 5 % derate      0 ns             22885 ns                      OpenROAD flow
+Engine hold slack, 5 % derate       0 ns             0.186 ns                      OpenROAD flow
+==================================  ===============  ========  ========  ========  =================
 
 The cutoff after calibration at the three corners is shown below, each at the
 code that the top testbench's calibration found.
@@ -150,7 +182,27 @@ The power by mode and corner is listed below. The filter runs with its code
 held in every case, and the engine's own power comes from the OpenROAD flow's
 report, since d_cosim draws no current.
 
-POWER_TABLE
+==============================  ========  ========  ========  ===========================
+Mode                            tt        ss_cold   ff_hot    Source
+==============================  ========  ========  ========  ===========================
+Running, code held (uW)         0.571     0.570     0.759     top, extracted
+Running at code 31 (uW)         0.851               1.155     ``make power-code31``
+Power-down, DAC reference (uW)  0.038                         dac_range, schematic
+==============================  ========  ========  ========  ===========================
+
+The engine's power from the OpenROAD flow's report, with OpenSTA's default
+activity at 32.768 kHz, is 1.05 uW at the ss_100C_1v60 Liberty corner, where
+91.5 % of it is leakage at 100 C, and 0.171 uW at ff_n40C_1v95. The PDK has
+no view of the standard cells at 70 C, so the engine's power over the
+filter's own range was not found.
+
+The specification's limit of 1 uW applies at tt, where the filter draws
+0.571 uW. The code-31 figures come from the run recorded in the crossings
+note, and show the largest power that a calibration can set. In power-down
+the DAC's reference keeps its 20.9 nA (dac_range testbench) so that wake-up
+is short, and the leakage of the other cells in power-down was not measured.
+The power during the 6.5 ms of calibration, when the string (about 0.48 uW),
+the replica and the comparator also run, was not measured on its own.
 
 7 Noise, distortion and dynamic range
 =====================================
@@ -170,7 +222,19 @@ spectrum at ss_cold is shown below.
 The dynamic range comes from the model. It divides the largest 20 Hz sine
 whose THD stays at -40 dB, in rms, by the model's output noise.
 
-DR_TABLE
+==============================  ========  ========  ========
+Figure                          tt        ss_cold   ff_hot
+==============================  ========  ========  ========
+Output noise (uVrms)            75.1      71.4      82.3
+Largest input at -40 dB (mVpk)  231       203       271
+Dynamic range (dB)              66.7      66.1      67.3
+==============================  ========  ========  ========
+
+The model's noise at tt (75.1 uVrms) agrees with the noise testbench's
+75.1 uVrms, and its THD at 50 mVpp (-58.2 dB at ss_cold, -60.8 dB at ff_hot)
+with the thd testbench within 0.7 dB. THD rises by 6 dB for each doubling of
+the amplitude, so the second harmonic leads, from the change of Gm with the
+common mode of the bulk-driven inputs.
 
 8 Layout
 ========
@@ -193,7 +257,54 @@ The engine goes through the stock OpenROAD flow on sky130_fd_sc_hd at
 9 Verification status
 =====================
 
-VERIFICATION
+``signoff run signoff/nasbiquad.toml`` ends SIGNOFF OPEN: every row of the
+specification that it judges is met, and the one row that is not met stands
+on the pending list. Only SIGNOFF PASS is a sign-off, so the filter is not
+signed off. ``signoff run signoff/nasbiquad_ota.toml`` ends SIGNOFF PASS for
+the drawn OTA.
+
+The open and partial items are listed below.
+
+==================================  ==========================================
+Item                                Status
+==================================  ==========================================
+Comparator offset (project row)     Not met after three sized designs: mean
+                                    plus three sigma 1.13 mV against 0.55 mV.
+                                    Its share of the cutoff's sigma is 0.84 %.
+                                    An offset-cancelled comparator needs
+                                    phases of its own from the engine.
+OUT settling after wake-up          Stretch row missed: 3.4 to 3.8 ms to
+(stretch)                           within 1 mV, against 2 ms. The bias
+                                    currents meet the specification's 2 ms.
+Layout                              The OTA alone is drawn. The DAC,
+                                    integrator, ladder and comparator are
+                                    simulated from their schematics with
+                                    estimated wire loads.
+Noise                               A .noise estimate at the held code. After
+                                    done the engine's outputs are static and
+                                    the testbenches stop the clock, so the
+                                    estimate leaves out any coupling of a
+                                    clock that keeps running.
+Engine power                        From the flow's report at its slow
+                                    (100 C) and fast (-40 C) Liberty corners,
+                                    with default activity; the PDK has no
+                                    view at 70 C.
+Mismatch                            30 fixed seeds at tt only. The slow and
+                                    fast corners and the crossings were run
+                                    without mismatch.
+==================================  ==========================================
+
+The planted faults are all caught: C1 and C2 swapped (phase margin), the
+engine's stale code (engine bench), one input well of the drawn OTA tied to
+the wrong input (LVS) and one DAC unit short (the model's DAC step row).
+
+The plots are drawn by ``nasbiquad/datasheet_plots.py`` from the runs of
+``make datasheet`` on this release, which repeats the top testbench at the
+three corners and over the 30 seeds, fc_code, noise and thd, and takes about
+an hour on two cores. Their figures agree with the CI run: codes 12, 17 and 7,
+a cutoff sigma of 2.26 %, 75.1 uVrms and -58.8 dB. The AC cutoffs in the
+frequency response (151.4, 148.5 and 151.1 Hz) are within 0.3 % of the top
+testbench's tone fit.
 
 Every run that a figure of this datasheet names can be repeated from the
 project's root. ``make test`` runs the whole sign-off. ``make datasheet``

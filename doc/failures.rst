@@ -209,9 +209,10 @@ estimated loads, and the later notes from runs with the extracted OTA.
    The noise testbench swept .noise at 40 points a decade from 0.5 to 250 Hz,
    and ngspice ends such a sweep on the last grid point below its stop, here
    236.6 Hz, so vn_uvrms left out the top of the band (73.9 uVrms at tt and
-   27 C, about 75 uVrms with it). The sweep now stops just past the first
-   grid point at or above 250 Hz (250.6 Hz), and the model reads its OTA
-   noise on a grid that must cover 0.5 to 250 Hz exactly.
+   27 C, 75.1 uVrms with it in the CI run of 469582e). The sweep now stops
+   just past the first grid point at or above 250 Hz (250.6 Hz), and the
+   model reads its OTA noise on a grid that must cover 0.5 to 250 Hz
+   exactly.
 
 5 Layout
 --------

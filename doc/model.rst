@@ -68,29 +68,30 @@ cells that signoff supplies ($SIGNOFF_HEADER and $SIGNOFF_NETLIST), with the
 extracted OTA. The runs of one corner are listed below in the order they
 run, with their time at tt when the three corners ran side by side.
 
-==============  ==================================================  ======
-Run             Gives                                               Time
-==============  ==================================================  ======
-blocks          DAC tails at code 0, each bit alone and code 31;    24 s
-                each OTA's port admittance on its own DAC bank at
-                those codes; the replica's current over +-Vstep;
-                the ladder taps; one MIM unit
-replica         five trials of the front end in the engine's        78 s
-                timing (codes 6, 6, 20, 20, 6), VCM - VC and
-                VCM - VTH before each strobe
-comparator      the comparator_offset testbench, searching seven    23 s
-                steps over -2 to 2 mV
-ota             output current of 13 OTAs at fixed Vd from -200 to   6 s
-                200 mV while Vcm ramps from 0.35 to 1.45 V; .noise
-                of an OTA on its DAC bank into a noiseless 1 GOhm
-sampled         16 of each unit device with the PDK's mismatch on    4 s
-                and a fixed seed: OTA on an ideal tail, MIM unit,
-                ladder unit, comparator input device at 0.4 uA,
-                DAC unit mirror
-calibration     the whole core with the engine in d_cosim, as in   137 s
-                the noise testbench
-response        AC of the core at the code found, calibration off    2 s
-==============  ==================================================  ======
+===========  ================================================  ======
+Run          Gives                                             Time
+===========  ================================================  ======
+blocks       DAC tails at code 0, each bit alone and code 31,  24 s
+             each OTA's port admittance on its own DAC bank
+             at those codes, the replica's current over
+             +-Vstep, the ladder taps and one MIM unit
+replica      five trials of the front end in the engine's      78 s
+             timing (codes 6, 6, 20, 20, 6), with VCM - VC
+             and VCM - VTH before each strobe
+comparator   the comparator_offset testbench, searching seven  23 s
+             steps over -2 to 2 mV
+ota          output current of 13 OTAs at fixed Vd from -200   6 s
+             to 200 mV while Vcm ramps from 0.35 to 1.45 V,
+             and .noise of an OTA on its DAC bank into a
+             noiseless 1 GOhm
+sampled      16 of each unit device with the PDK's mismatch    4 s
+             on and a fixed seed (OTA on an ideal tail, MIM
+             unit, ladder unit, comparator input device at
+             0.4 uA, DAC unit mirror)
+calibration  the whole core with the engine in d_cosim, as in  137 s
+             the noise testbench
+response     AC of the core at the code found                  2 s
+===========  ================================================  ======
 
 The tails at the other codes are the sums of the single bits, and the bench
 fails if that sum misses the tail at code 31 by more than 0.5 %. Gm is a
@@ -103,8 +104,8 @@ capacitance from the simulated MIM unit (0.600 pF at tt).
 3 Agreement with the transistors
 --------------------------------
 
-The figures below come from ``signoff sim signoff/nasbiquad.toml model
---corner C --samples 0`` at each corner, the same runs that CI makes. The
+The figures below come from the model bench in the CI run of
+``signoff run signoff/nasbiquad.toml`` on a clean clone of commit 469582e. The
 transistor cutoff is the -3 dB point of an AC sweep of the core at the code
 that the transistor calibration found. The model's cutoff is the nodal
 solution at the model's own code.
@@ -156,13 +157,13 @@ Gm of replica against filter    0.81      0.87      0.73    %
 Capacitor units                 0.007     0.007     0.007   %
 Ladder ratio                    0.32      0.32      0.32    %
 Sigma after calibration         1.80      1.81      1.83    %
-Output noise, 0.5 to 250 Hz     72.5      69.1      79.4    uVrms
+Output noise, 0.5 to 250 Hz     75.1      71.4      82.3    uVrms
 THD, 50 mVpp at 20 Hz           -59.4     -58.2     -60.8   dB
 Largest input at -40 dB THD     231       203       271     mV peak
-Dynamic range                   67.1      66.4      67.7    dB
+Dynamic range                   66.7      66.1      67.3    dB
 ==============================  ========  ========  ========
 
-Against the transistors, the noise testbench gives 73.9 uVrms at tt and
+Against the transistors, the noise testbench gives 75.1 uVrms at tt and
 27 C, the thd testbench -58.8 dB at ss_cold and -61.4 dB at ff_hot, and the
 top testbench a cutoff sigma of 2.26 % over 30 seeds. The comparator term
 takes the input pair's threshold mismatch alone, 0.55 mV rms over the 8
@@ -182,8 +183,8 @@ against amplitude and frequency, and the output noise in several bands from
 a .noise spectrum of 0.05 Hz to 2 kHz. Each corner's printout is kept in
 build/model_records/CORNER.txt.
 
-The figures below come from one ``make model-records`` run on this tree,
-which took 6.5 minutes. The calibration over the draws varies the replica
+The figures below come from one run of ``make model-records`` on this
+release, which takes about 6.5 minutes. The calibration over the draws varies the replica
 and both filter OTAs with their banks, the capacitor units, the ladder's
 ratio and the comparator's offset about its trip point, each by its sigma
 from the sampled runs, and replays the search with the history of each trial.
@@ -199,10 +200,10 @@ Lowest and highest cutoff       142.5     137.8     145.5   Hz
                                 160.8     156.1     162.0   Hz
 Draws within 150 Hz and 10 %    100       100       100     %
 Draws within 150 Hz and 3 %     86.1      61.5      68.4    %
-Noise, 0.05 to 150 Hz           62.1      60.2      67.0    uVrms
-Noise, 0.5 to 150 Hz            59.9      57.8      65.2    uVrms
-Noise, 0.5 to 250 Hz            72.5      69.1      79.4    uVrms
-Noise, 0.5 to 1000 Hz           90.4      85.3      98.8    uVrms
+Noise, 0.05 to 150 Hz           63.8      61.7      69.1    uVrms
+Noise, 0.5 to 150 Hz            61.7      59.4      67.3    uVrms
+Noise, 0.5 to 250 Hz            75.1      71.4      82.3    uVrms
+Noise, 0.5 to 1000 Hz           90.4      85.2      98.8    uVrms
 ==============================  ========  ========  ========
 
 The model's cutoff at every code at tt lies within 0.3 % of the AC sweep of

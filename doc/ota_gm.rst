@@ -212,4 +212,5 @@ Those separate runs used scratch decks that are not committed, so CI does not
 repeat them. The OTA's loop in the filter is measured by the pm bench, and the
 DAC's wake-up in place by the wake bench, at every corner.
 
-Not run: .noise of the OTA alone and mismatch at the slow and fast corners.
+The OTA's .noise on its DAC bank is run by the model bench (the model note,
+section 2). Not run: mismatch at the slow and fast corners.

@@ -310,8 +310,8 @@ def noise_spectrum(runs, temp):
         raise DatasheetError(f"{path}: expected two columns of frequency and noise")
     frequency, density = data[:, 0], data[:, 1]
 
-    # A sweep of 40 points a decade from 0.5 Hz stops at 236.6 Hz, its last point below 250 Hz.
-    if abs(frequency[0] / NOISE_BAND_HZ[0] - 1) > 1e-3 or not 1 < NOISE_BAND_HZ[1] / frequency[-1] < 10 ** (1 / 40):
+    # The bench's sweep ends on the first point of its grid at or above 250 Hz.
+    if abs(frequency[0] / NOISE_BAND_HZ[0] - 1) > 1e-3 or not 1 <= frequency[-1] / NOISE_BAND_HZ[1] < 10 ** (1 / 40):
         raise DatasheetError(f"{path}: runs from {frequency[0]:g} to {frequency[-1]:g} Hz")
 
     # Spectrum against the bench's figure
@@ -327,7 +327,7 @@ def plot_noise(runs):
     figure_, (axes,) = new_figure()
     for temp, colour in zip(NOISE_TEMPS, ("tab:blue", "tab:red")):
         code, total_uv, frequency, density = noise_spectrum(runs, temp)
-        label = f"{temp} C, code {code}, {total_uv:.1f} \u00b5Vrms from {frequency[0]:g} to {frequency[-1]:.0f} Hz"
+        label = f"{temp} C, code {code}, {total_uv:.1f} \u00b5Vrms from {frequency[0]:g} to {NOISE_BAND_HZ[1]:.0f} Hz"
         axes.loglog(frequency, 1e6 * density, color=colour, label=label)
     axes.axvline(TARGET_HZ, color="black", linestyle=":", linewidth=1, label=f"{TARGET_HZ:.0f} Hz")
     axes.set_xlim(*NOISE_BAND_HZ)

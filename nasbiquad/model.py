@@ -1,11 +1,7 @@
 # ============================================================================
 # model.py  cutoff, calibration residual, noise and dynamic range
 # ============================================================================
-"""Model of the filter's errors and noise.
-
-Every parameter comes from block simulations at one corner (see
-nasbiquad.model_bench). The functions below are the design equations.
-"""
+"""Design equations of the filter's errors and noise."""
 
 import math
 

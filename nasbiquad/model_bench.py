@@ -1,15 +1,7 @@
 # ============================================================================
 # model_bench.py  block runs, the model, and a transistor check
 # ============================================================================
-"""Model bench of the filter at one corner.
-
-Block runs give the model its parameters: the DAC's tails, each OTA's Gm
-and port capacitances at every code, the unit capacitor, the ladder taps,
-the replica's drop at two codes, the OTA's noise and large-signal current,
-and the spread of sampled unit devices. The model then predicts the
-calibrated code and cutoff. The whole circuit is calibrated on transistors
-in the same run, and the cutoff at its code is compared with the model's.
-"""
+"""Model bench of the filter at one corner."""
 
 import math
 import os
@@ -19,8 +11,8 @@ import sys
 import numpy as np
 
 from nasbiquad import measure, model
-from nasbiquad.noise_bench import (BenchError, CALIBRATION, figure, harness_text,
-                                   ngspice, sweep_stop)
+from nasbiquad.noise_bench import (SUPPLIES, BenchError, CALIBRATION, bench_environment,
+                                   figure, harness_text, held_deck, ngspice, sweep_stop)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -28,21 +20,20 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # Design constants
 # ----------------------------------------------------------------------------
 
-CLOCK_HZ = 32768.0
-PHASE_CYCLES = 16                 # each of PH1 and PH2
-TARGET_HZ = 150.0
-TYPICAL_CODE = 12                 # code of the tt calibration, held by a part never calibrated
-LAG_CODES = (6, 20)
-AC_HZ = 100.0
-SOURCE_OHM = 10e3
-NOISE_BAND_HZ = (0.5, 250.0)
-NOISE_POINTS = 20
-THD_HZ = 20.0
-THD_AMPLITUDE_V = 0.025           # 50 mVpp
-SAMPLES = 16
-UNIT_CURRENT_A = 4e-9
-SAMPLE_SEED = 20261
-COMPARATOR_BRANCH_A = 0.4e-6      # half the comparator's limited tail
+CLOCK_HZ            = 32768.0
+PHASE_CYCLES        = 16              # each of PH1 and PH2
+TARGET_HZ           = 150.0
+TYPICAL_CODE        = 12              # code of the tt calibration, held by a part never calibrated
+AC_HZ               = 100.0
+SOURCE_OHM          = 10e3
+NOISE_BAND_HZ       = (0.5, 250.0)
+NOISE_POINTS        = 20
+THD_HZ              = 20.0
+THD_AMPLITUDE_V     = 0.025           # 50 mVpp
+SAMPLES             = 16
+SAMPLE_SEED         = 20261
+UNIT_CURRENT_A      = 4e-9
+COMPARATOR_BRANCH_A = 0.4e-6          # half the comparator's limited tail
 
 
 # ----------------------------------------------------------------------------
@@ -114,13 +105,7 @@ def netlist_counts():
 PREAMBLE = """{title}
 .include {header}
 .include {netlist}
-VDD     VDD    0      {{vdd}}
-VDDB    VDDB   0      {{vdd}}
-IBIAS   IBIAS  0      20n
-RBIAS   IBIAS  0      1G
-VREFS   VREFS  0      1.2
-RREF    VREFS  VREF   1k
-VCM     CM     0      0.9
+""" + SUPPLIES + """VCM     CM     0      0.9
 """
 
 BITS = """VB0     BS0    0      0
@@ -327,46 +312,16 @@ ac lin 1 {ac_hz} {ac_hz}
 .end
 """
 
-# Held code and an AC sweep of the whole core, calibration off.
-RESPONSE = """nasbiquad model bench, held code
-.include {header}
-.include {netlist}
-.include {root}/spice/nasbiquad_core.spice
-VDD     VDD    0      {{vdd}}
-VDDB    VDDB   0      {{vdd}}
-IBIAS   IBIAS  0      20n
-RBIAS   IBIAS  0      1G
-VREFS   VREFS  0      1.2
-RREF    VREFS  VREF   1k
-VINDC   INSRC  0      DC 0.9 AC 1
-RIN     INSRC  IN     10k
-CLOAD   OUT    0      1p
-XBEN    VDDB   0 0 VDDB VDDB  EN    sky130_fd_sc_hd__buf_1
-XBOFF   0      0 0 VDDB VDDB  OFF   sky130_fd_sc_hd__buf_1
-{bits}
-XDUT    VDD 0 IN OUT IBIAS VREF EN OFF OFF OFF OFF OFF
-+       B0 B1 B2 B3 B4 CMP  nasbiquad_core
-.ac dec 200 1 2k
-.control
-run
+RESPONSE_CONTROL = """run
 meas ac gain_dc find vdb(out) at=1
 let level = gain_dc - 3
 meas ac fc_found when vdb(out)=$&level fall=1
 let fc_hz = fc_found
-print fc_hz
-.endc
-.end
-"""
+print fc_hz"""
 
 
 def bit_levels(code, vdd):
     return {f"b{bit}": vdd if code >> bit & 1 else 0 for bit in range(5)}
-
-
-def held_bits(code):
-    return "\n".join(
-        f"XBB{bit}   {'VDDB' if code >> bit & 1 else '0   '}   0 0 VDDB VDDB  B{bit}    sky130_fd_sc_hd__buf_1"
-        for bit in range(5))
 
 
 def printed(output, name):
@@ -614,8 +569,9 @@ def calibrate_on_transistors(env):
 
 
 def cutoff_on_transistors(env, code):
-    output = ngspice(f"response_c{code}.sp", RESPONSE.format(
-        header=env["header"], netlist=env["netlist"], root=ROOT, bits=held_bits(code)))
+    output = ngspice(f"response_c{code}.sp", held_deck(
+        "nasbiquad model bench, held code", env["header"], env["netlist"], code,
+        ".ac dec 200 1 2k", RESPONSE_CONTROL))
     return figure(output, "fc_hz")
 
 
@@ -636,24 +592,6 @@ def filter_at(blocks, counts, code):
     ota1, ota2 = blocks["ota1"][code], blocks["ota2"][code]
     return (model.response_cutoff(ota1, ota2, c1, c2, SOURCE_OHM),
             model.effective_poles(ota1, ota2, c1, c2, SOURCE_OHM))
-
-
-def bench_environment():
-    """Corner settings from signoff, and a run folder set up for ngspice."""
-    try:
-        env = {
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "temp": float(os.environ["SIGNOFF_TEMP"]),
-        }
-        folder = os.environ["SIGNOFF_DIR"]
-    except (KeyError, ValueError) as error:
-        raise BenchError(f"{error} is not set or not a number") from error
-    os.chdir(folder)
-    with open(".spiceinit", "w") as handle:
-        handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    return env, folder
 
 
 def build_model(env, folder):

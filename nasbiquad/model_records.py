@@ -1,13 +1,7 @@
 # ============================================================================
 # model_records.py  long records of the model at one corner
 # ============================================================================
-"""Records too long for CI, from the model at one corner.
-
-The block runs are those of the model bench. From them come the drop and
-cutoff at all 32 codes, a fixed-seed sweep of calibration over mismatch,
-THD against amplitude and frequency, and the output noise in several bands.
-Each record is printed as a table and its main figures as "name = number".
-"""
+"""Long records of the model at one corner, printed as tables."""
 
 import math
 import sys
@@ -18,12 +12,12 @@ from nasbiquad import measure, model
 from nasbiquad.model_bench import (BenchError, SOURCE_OHM, TARGET_HZ, THD_AMPLITUDE_V,
                                    bench_environment, build_model, filter_at, run_ota)
 
-DRAWS = 20000
-DRAW_SEED = 2026
-AMPLITUDES_V = (0.005, 0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4)
+DRAWS          = 20000
+DRAW_SEED      = 2026
+AMPLITUDES_V   = (0.005, 0.01, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.4)
 FREQUENCIES_HZ = (5.0, 10.0, 20.0, 50.0, 100.0)
-WIDE_BAND_HZ = (0.05, 2000.0)
-BANDS_HZ = ((0.05, 150.0), (0.5, 150.0), (0.5, 250.0), (0.5, 1000.0))
+WIDE_BAND_HZ   = (0.05, 2000.0)
+BANDS_HZ       = ((0.05, 150.0), (0.5, 150.0), (0.5, 250.0), (0.5, 1000.0))
 
 
 def table(title, header, rows):

@@ -51,17 +51,23 @@ print done code
 .end
 """
 
-NOISE = """nasbiquad noise bench, held code
-.include {header}
-.include {netlist}
-.include {root}/spice/nasbiquad_core.spice
-VDD     VDD    0      {{vdd}}
+# Steady supplies, bias and reference, as the harness gives them once up.
+# This is a fragment of a format template, hence the doubled braces.
+SUPPLIES = """VDD     VDD    0      {{vdd}}
 VDDB    VDDB   0      {{vdd}}
 IBIAS   IBIAS  0      20n
 RBIAS   IBIAS  0      1G
 VREFS   VREFS  0      1.2
 RREF    VREFS  VREF   1k
-VINDC   INSRC  0      DC 0.9 AC 1
+"""
+
+# The core with calibration off and its code held on the DAC's bit lines,
+# for one small-signal analysis
+HELD = """{title}
+.include {header}
+.include {netlist}
+.include {root}/spice/nasbiquad_core.spice
+""" + SUPPLIES + """VINDC   INSRC  0      DC 0.9 AC 1
 RIN     INSRC  IN     10k
 CLOAD   OUT    0      1p
 XBEN    VDDB   0 0 VDDB VDDB  EN    sky130_fd_sc_hd__buf_1
@@ -69,16 +75,32 @@ XBOFF   0      0 0 VDDB VDDB  OFF   sky130_fd_sc_hd__buf_1
 {bits}
 XDUT    VDD 0 IN OUT IBIAS VREF EN OFF OFF OFF OFF OFF
 +       B0 B1 B2 B3 B4 CMP  nasbiquad_core
-.noise v(out) VINDC dec {points} {low} {high}
+{analysis}
 .control
-run
-wrdata noise_spectrum.dat noise1.onoise_spectrum
-setplot noise2
-let vn_uvrms = onoise_total * 1e6
-print vn_uvrms
+{control}
 .endc
 .end
 """
+
+NOISE_ANALYSIS = ".noise v(out) VINDC dec {points} {low} {high}"
+
+NOISE_CONTROL = """run
+wrdata noise_spectrum.dat noise1.onoise_spectrum
+setplot noise2
+let vn_uvrms = onoise_total * 1e6
+print vn_uvrms"""
+
+
+def held_bits(code):
+    """Kit buffers that hold the code on B0 to B4."""
+    return "\n".join(
+        f"XBB{bit}   {'VDDB' if code >> bit & 1 else '0   '}   0 0 VDDB VDDB  B{bit}    sky130_fd_sc_hd__buf_1"
+        for bit in range(5))
+
+
+def held_deck(title, header, netlist, code, analysis, control):
+    return HELD.format(title=title, header=header, netlist=netlist, root=ROOT,
+                       bits=held_bits(code), analysis=analysis, control=control)
 
 
 class BenchError(RuntimeError):
@@ -128,33 +150,40 @@ def harness_text():
         return handle.read().replace("$ROOT", ROOT)
 
 
-def main():
+def bench_environment():
+    """Corner settings from signoff, and a run folder set up for ngspice."""
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
+        env = {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+        }
         folder = os.environ["SIGNOFF_DIR"]
-    except KeyError as error:
-        print(f"noise bench: {error.args[0]} is not set", file=sys.stderr)
-        return 2
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"{error} is not set or not a number") from error
     os.chdir(folder)
 
     # One thread, and the kit's compatibility mode, as in every bench
     with open(".spiceinit", "w") as handle:
         handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    return env, folder
 
+
+def main():
     try:
+        env, _ = bench_environment()
+        header, netlist = env["header"], env["netlist"]
         output = ngspice("calibration.sp", CALIBRATION.format(
             header=header, netlist=netlist, root=ROOT, harness=harness_text()))
         if figure(output, "done") != 1:
             raise BenchError("calibration did not finish")
         code = int(round(figure(output, "code")))
 
-        bits = "\n".join(
-            f"XBB{bit}   {'VDDB' if code >> bit & 1 else '0   '}   0 0 VDDB VDDB  B{bit}    sky130_fd_sc_hd__buf_1"
-            for bit in range(5))
-        output = ngspice("noise.sp", NOISE.format(
-            header=header, netlist=netlist, root=ROOT, bits=bits, points=POINTS_PER_DECADE,
-            low=BAND_HZ[0], high=sweep_stop(*BAND_HZ, POINTS_PER_DECADE)))
+        analysis = NOISE_ANALYSIS.format(points=POINTS_PER_DECADE, low=BAND_HZ[0],
+                                         high=sweep_stop(*BAND_HZ, POINTS_PER_DECADE))
+        output = ngspice("noise.sp", held_deck("nasbiquad noise bench, held code", header,
+                                               netlist, code, analysis, NOISE_CONTROL))
         noise = figure(output, "vn_uvrms")
     except BenchError as error:
         print(f"noise bench: {error}", file=sys.stderr)

@@ -28,7 +28,7 @@ Each Gm cell is a bulk-driven PMOS pair in weak inversion with series-parallel c
 
 ## Results
 
-The table lists the figures of one whole `signoff run signoff/nasbiquad.toml` (the run that `make test` makes, here `.ci/run` on a clean clone of commit 4f8561e, which took 28.2 minutes on 8 cores) at the corners of the specification: tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C, and 30 fixed-seed mismatch samples at tt. The OTA is simulated from its drawn layout (C-only extraction) in every bench, and the DAC, integrator, ladder, comparator and the kit's buffer cells on every logic line from their schematics. The engine runs in d_cosim under Verilator.
+The table lists the figures of one whole `signoff run signoff/nasbiquad.toml` (the run that `make test` makes, here `.ci/run` on a clean clone of commit 469582e, which took 25.3 minutes on 8 cores) at the corners of the specification: tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C, ff_hot at 1.98 V and 70 C, and 30 fixed-seed mismatch samples at tt. The OTA is simulated from its drawn layout (C-only extraction) in every bench, and the DAC, integrator, ladder, comparator and the kit's buffer cells on every logic line from their schematics. The engine runs in d_cosim under Verilator. The [datasheet](doc/datasheet.rst) gives every figure with its source, the power by mode and the plots.
 
 | Figure | Limit | tt | Worst over the corners | Bench | Netlist |
 |---|---|---|---|---|---|
@@ -43,15 +43,25 @@ The table lists the figures of one whole `signoff run signoff/nasbiquad.toml` (t
 | Bias settling on wake-up, to 2% | 2 ms | 0.338 ms | 0.350 ms (ss_cold) | wake | OTA extracted |
 | OUT within 1 mV after wake-up | 2 ms (stretch row) | 3.40 ms | 3.78 ms (ff_hot), missed | wake | OTA extracted |
 | THD, 50 mVpp at 20 Hz | -40 dB at ss_cold and ff_hot | | -58.8 dB (ss_cold), -61.4 dB (ff_hot) | thd | OTA extracted |
-| Output noise, 0.5 to 250 Hz, .noise estimate | 300 uVrms at tt | 73.9 uVrms (27 C) | 76.9 uVrms (70 C) | noise | OTA extracted |
+| Output noise, 0.5 to 250 Hz, .noise estimate | 300 uVrms at tt | 75.1 uVrms (27 C) | 78.3 uVrms (70 C) | noise | OTA extracted |
 | Least phase margin of OTA1 and OTA2 in place, codes 0 and 31 | 50 deg | 66.2 deg | 65.3 deg (ff_hot) | pm | OTA extracted |
 | Comparator offset, mean and three sigma, 30 samples | within 0.55 mV (project row) | 0.15 mV mean, 0.33 mV sigma | 1.13 mV, missed | comparator_offset | comparator schematic |
+| Model's calibrated cutoff against the transistors | 3% | 0.27% | 1.91% (ss_cold) | model | OTA extracted |
+| Cutoff at the tt code without calibration | none (stretch row) | +1.1% | -11.8% (ss_cold) to +15.5% (ff_hot) | model | OTA extracted |
+| Largest DAC step error of the three banks | 0.5 code (project row) | 0.002 code | | model | DAC schematic |
+| Dynamic range, -40 dB THD at 20 Hz over the noise | none | 66.7 dB | 66.1 dB (ss_cold) | model | OTA extracted |
+| Engine's self-checking bench, failed checks | 0 | 0 | | engine_bench | Verilator |
+| Engine outputs unknown after reset | 0 | 0 | | engine_reset | Icarus |
+| Engine routing, DRC and antenna violations | 0 | 0 | | engine_flow | sky130_fd_sc_hd |
+| Engine setup and hold slack, slow and fast corners, 5% derate | 0 ns | | 22885 ns setup, 0.186 ns hold | engine_flow | sky130_fd_sc_hd |
 
-The project rows on the blocks (comparator decisions at +1 and -1 mV through the ladder taps, chopping, DAC range, the OTA's tail need and the engine in d_cosim) are met at every corner. The tail that the extracted OTA needs for the target Gm is 145.3, 145.3 and 147.1 nA at tt, ss_cold and ff_hot. `signoff run signoff/nasbiquad_ota.toml` ends SIGNOFF PASS. The planted faults (C1 and C2 swapped, the engine's stale code, one input well of the drawn OTA tied to the wrong input) are all caught.
+The project rows on the blocks (comparator decisions at +1 and -1 mV through the ladder taps, chopping, DAC range, the OTA's tail need and the engine in d_cosim) are met at every corner. The tail that the extracted OTA needs for the target Gm is 145.3, 145.3 and 147.1 nA at tt, ss_cold and ff_hot. `signoff run signoff/nasbiquad_ota.toml` ends SIGNOFF PASS. The planted faults (C1 and C2 swapped, the engine's stale code, one DAC unit short in bank 1, one input well of the drawn OTA tied to the wrong input) are all caught. The engine's cell area after the flow is 1570 um2, and its power in the flow's report 1.05 uW at the slow (100 C) and 0.171 uW at the fast (-40 C) Liberty corner.
 
 Outside CI, `make crossings` runs each block's shortest bench and the top bench at ss, 0 C, 1.62 V with the passives low and at ff, 70 C, 1.62 V with the passives high, where every binding row is met (codes 8 and 17, 152.9 and 148.9 Hz). `make fc-code` gives the cutoff at every code at the three corners, and `make power-code31` the power at code 31 (0.851 uW at tt, 1.155 uW at ff_hot, 1.98 V). The notes in doc/ give these runs.
 
-`make run` repeats the top bench at tt alone. The comparator offset row stays open after three sized attempts (design failure note 2.9), and the model of errors and noise, the engine's reset test and flow and the datasheet are not built yet. They stand in `signoff/pending`, which CI prints with the reason for each.
+The model of errors and noise (the model note in doc/) takes its parameters from block runs at each corner and is compared with a transistor calibration in the same bench. `make model-records` runs its long records (the code sweep, 20,000 fixed-seed mismatch draws of the calibration, THD against amplitude and frequency, and noise in bands), and `make datasheet` the runs behind the datasheet's plots.
+
+`make run` repeats the top bench at tt alone. The comparator offset row stays open after three sized attempts (design failure note 2.9) and stands in `signoff/pending`, which CI prints with the reason.
 
 ## Layout
 
