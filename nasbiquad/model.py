@@ -106,9 +106,11 @@ def effective_poles(ota1, ota2, c1, c2, source_ohm, frequencies=(10.0, 20.0, 30.
     s = 2j * np.pi * np.array(frequencies)
     a, b, c = np.linalg.lstsq(np.stack([np.ones_like(s), s, s * s], axis=1), 1 / gains,
                               rcond=None)[0].real
+    # With the DC gain a taken out, b = C1/Gm1 and c = C1 C2/(Gm1 Gm2)
     c1_effective = b * ota1.gm / a
     c2_effective = c * ota1.gm * ota2.gm / (a * c1_effective)
-    return {"f0": math.sqrt(a / c) / (2 * math.pi), "q": math.sqrt(a * c) / b,
+    return {"f0": natural_frequency(ota1.gm, ota2.gm, c1_effective, c2_effective),
+            "q": quality_factor(ota1.gm, ota2.gm, c1_effective, c2_effective),
             "c1": c1_effective, "c2": c2_effective}
 
 

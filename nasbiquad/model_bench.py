@@ -108,17 +108,20 @@ PREAMBLE = """{title}
 """ + SUPPLIES + """VCM     CM     0      0.9
 """
 
-BITS = """VB0     BS0    0      0
-VB1     BS1    0      0
-VB2     BS2    0      0
-VB3     BS3    0      0
-VB4     BS4    0      0
-XBB0    BS0    0 0 VDDB VDDB  B0  sky130_fd_sc_hd__buf_1
+BIT_BUFFERS = """XBB0    BS0    0 0 VDDB VDDB  B0  sky130_fd_sc_hd__buf_1
 XBB1    BS1    0 0 VDDB VDDB  B1  sky130_fd_sc_hd__buf_1
 XBB2    BS2    0 0 VDDB VDDB  B2  sky130_fd_sc_hd__buf_1
 XBB3    BS3    0 0 VDDB VDDB  B3  sky130_fd_sc_hd__buf_1
 XBB4    BS4    0 0 VDDB VDDB  B4  sky130_fd_sc_hd__buf_1
 """
+
+# Bit lines from sources that the control block alters
+BITS = """VB0     BS0    0      0
+VB1     BS1    0      0
+VB2     BS2    0      0
+VB3     BS3    0      0
+VB4     BS4    0      0
+""" + BIT_BUFFERS
 
 # Two DACs at the same code feed five OTAs. Three have every port on its
 # own source at 0.9 V, with the AC on INP, INN or OUT, and give the ports'
@@ -209,12 +212,7 @@ def admittance_lines(code):
 # operating point at the first code.
 REPLICA = PREAMBLE + """VHI     HI     0      {{vdd}}
 {sources}
-XBB0    BS0    0 0 VDDB VDDB  B0  sky130_fd_sc_hd__buf_1
-XBB1    BS1    0 0 VDDB VDDB  B1  sky130_fd_sc_hd__buf_1
-XBB2    BS2    0 0 VDDB VDDB  B2  sky130_fd_sc_hd__buf_1
-XBB3    BS3    0 0 VDDB VDDB  B3  sky130_fd_sc_hd__buf_1
-XBB4    BS4    0 0 VDDB VDDB  B4  sky130_fd_sc_hd__buf_1
-XBRST   RSTS   0 0 VDDB VDDB  RST   sky130_fd_sc_hd__buf_1
+""" + BIT_BUFFERS + """XBRST   RSTS   0 0 VDDB VDDB  RST   sky130_fd_sc_hd__buf_1
 XBPH1   PH1S   0 0 VDDB VDDB  PH1   sky130_fd_sc_hd__buf_1
 XBPH2   PH2S   0 0 VDDB VDDB  PH2   sky130_fd_sc_hd__buf_1
 XBSTB   STBS   0 0 VDDB VDDB  STB   sky130_fd_sc_hd__buf_1
@@ -299,8 +297,6 @@ SAMPLED = """nasbiquad model bench, sampled units
 {header}
 .include {netlist}
 VDD     VDD    0      {{vdd}}
-VDDB    VDDB   0      {{vdd}}
-VHI     HI     0      {{vdd}}
 VCM     CM     0      0.9
 {devices}
 .control
@@ -324,10 +320,6 @@ def bit_levels(code, vdd):
     return {f"b{bit}": vdd if code >> bit & 1 else 0 for bit in range(5)}
 
 
-def printed(output, name):
-    return figure(output, name)
-
-
 # ----------------------------------------------------------------------------
 # Block runs
 # ----------------------------------------------------------------------------
@@ -341,14 +333,14 @@ def run_blocks(env):
         unit_cap=device_model("spice/nasbiquad_core.spice", "XC1_0", 2), **env))
     omega = 2 * math.pi * AC_HZ
     blocks = {
-        "vstep": printed(output, "vstep"), "vcm": printed(output, "vcm"),
-        "vth": printed(output, "vth"), "c_unit": -printed(output, "yunit") / omega,
+        "vstep": figure(output, "vstep"), "vcm": figure(output, "vcm"),
+        "vth": figure(output, "vth"), "c_unit": -figure(output, "yunit") / omega,
     }
-    measured = {name: np.array([printed(output, f"{name}_c{code}") for code in DAC_CODES])
+    measured = {name: np.array([figure(output, f"{name}_c{code}") for code in DAC_CODES])
                 for name in ("tail1", "tail2", "tailr", "tailc", "iplus", "iminus")}
-    conductance = np.array([[[printed(output, f"g{row}{col}_c{code}") for col in range(3)]
+    conductance = np.array([[[figure(output, f"g{row}{col}_c{code}") for col in range(3)]
                              for row in range(3)] for code in DAC_CODES])
-    capacitance = np.array([[[printed(output, f"b{row}{col}_c{code}") for col in range(3)]
+    capacitance = np.array([[[figure(output, f"b{row}{col}_c{code}") for col in range(3)]
                              for row in range(3)] for code in DAC_CODES]) / omega
 
     # tails at every code from the single bits, checked at code 31
@@ -424,8 +416,8 @@ def run_replica(env, trials):
     output = ngspice("replica.sp", REPLICA.format(
         title="nasbiquad model bench, replica", sources="\n".join(sources),
         t_end=starts[-1] + 35 * period, measures="\n".join(measures), **env))
-    return ([printed(output, f"drop_t{k}") for k in range(len(trials))],
-            [printed(output, f"threshold_t{k}") for k in range(len(trials))])
+    return ([figure(output, f"drop_t{k}") for k in range(len(trials))],
+            [figure(output, f"threshold_t{k}") for k in range(len(trials))])
 
 
 def run_comparator(env):
@@ -538,7 +530,7 @@ def run_sampled(env, code, tail, units):
     output = ngspice("sampled.sp", text)
 
     def spread(prefix, count=SAMPLES):
-        values = np.array([printed(output, f"{prefix}_s{k}") for k in range(count)])
+        values = np.array([figure(output, f"{prefix}_s{k}") for k in range(count)])
         return values
 
     relative = lambda values: 100 * np.std(values, ddof=1) / abs(np.mean(values))
