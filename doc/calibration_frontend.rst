@@ -301,3 +301,12 @@ does not flip the wrong way. From discharged nodes with no strobe, its two
 NOR gates can also stay near mid-supply together and draw about 56 uA at
 ff_hot, as the code-31 power run showed. Calibration strobes at every start,
 so this does not reach the power row.
+
+The model bench showed that the fall of VC in one trial depends on the
+trial before (design failure note 6.2). Each code change pulls the DAC's
+bias line through the units' overlap capacitance, and the replica's mirror
+still carries the last phase. At ff_hot, a trial at code 8 after one at 16
+falls about 0.4 mV further than one after 8, and the first trial after
+power-up falls 2.7 mV further than one that starts from rest. The
+calibration's own decisions include this, so the rows hold, but it adds to
+the spread of the effective target over the corners.
