@@ -291,8 +291,10 @@ rules) on the final GDS, and times the routed design from 6_final.odb and
 6_final.spef with one corner loaded at a time.
 
 ``violations`` adds the router's DRC count, the nets that break the antenna
-rule and the KLayout deck's items. The figures of ``make engine_flow`` on
-this tree are listed below.
+rule and the KLayout deck's items. The figures below come from the
+engine_flow bench in the CI runs on clean clones of 469582e and 1c824c6,
+which gave the same values, and the core and die areas from the flow's
+floorplan log of the second.
 
 =========================  ====================================
 Figure                     Value
@@ -303,7 +305,7 @@ Worst hold slack           0.1855 ns (fast corner)
 Cell area                  1570 um2 (core 4115 um2, die 5512 um2)
 Power, slow corner         1.05 uW, 91.5 % of it leakage at 100 C
 Power, fast corner         0.171 uW
-Run time                   about 2 minutes on 8 cores
+Run time                   100 to 106 s in CI, beside the other benches
 =========================  ====================================
 
 The power is the flow's report with OpenSTA's default activity (each input
