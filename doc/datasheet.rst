@@ -178,9 +178,9 @@ shown below.
 6 Power
 =======
 
-The power by mode and corner is listed below. The filter runs with its code
-held in every case, and the engine's own power comes from the OpenROAD flow's
-report, since d_cosim draws no current.
+The power by mode and corner is listed below. In the running modes the
+filter holds its code, and the engine's own power comes from the OpenROAD
+flow's report, since d_cosim draws no current.
 
 ==============================  ========  ========  ========  ===========================
 Mode                            tt        ss_cold   ff_hot    Source
@@ -257,8 +257,8 @@ The engine goes through the stock OpenROAD flow on sky130_fd_sc_hd at
 9 Verification status
 =====================
 
-``signoff run signoff/nasbiquad.toml`` ends SIGNOFF OPEN: every row of the
-specification that it judges is met, and the one row that is not met stands
+``signoff run signoff/nasbiquad.toml`` ends SIGNOFF OPEN. Every binding row
+is met, and the one project row that is not, the comparator's offset, stands
 on the pending list. Only SIGNOFF PASS is a sign-off, so the filter is not
 signed off. ``signoff run signoff/nasbiquad_ota.toml`` ends SIGNOFF PASS for
 the drawn OTA.
@@ -273,6 +273,10 @@ Comparator offset (project row)     Not met after three sized designs: mean
                                     Its share of the cutoff's sigma is 0.84 %.
                                     An offset-cancelled comparator needs
                                     phases of its own from the engine.
+Calibration within 4 ms (stretch)   Missed at 6.49 ms. Half the cycles per
+                                    step would halve the voltage at the
+                                    comparator, so a fast mode is left for a
+                                    later release.
 OUT settling after wake-up          Stretch row missed: 3.4 to 3.8 ms to
 (stretch)                           within 1 mV, against 2 ms. The bias
                                     currents meet the specification's 2 ms.
@@ -287,7 +291,7 @@ Noise                               A .noise estimate at the held code. After
                                     clock that keeps running.
 Engine power                        From the flow's report at its slow
                                     (100 C) and fast (-40 C) Liberty corners,
-                                    with default activity; the PDK has no
+                                    with default activity. The PDK has no
                                     view at 70 C.
 Mismatch                            30 fixed seeds at tt only. The slow and
                                     fast corners and the crossings were run
