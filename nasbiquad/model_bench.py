@@ -526,12 +526,11 @@ def run_sampled(env, code, tail, units):
     devices, ops, acs = sampled_devices()
     text = SAMPLED.format(header=mismatch_header(env["header"]), netlist=env["netlist"],
                           devices=devices.replace("{itail}", f"{tail:.6g}"),
-                          ops=ops, acs=acs, ac_hz=AC_HZ, vdd="{vdd}")
+                          ops=ops, acs=acs, ac_hz=AC_HZ)
     output = ngspice("sampled.sp", text)
 
-    def spread(prefix, count=SAMPLES):
-        values = np.array([figure(output, f"{prefix}_s{k}") for k in range(count)])
-        return values
+    def spread(prefix):
+        return np.array([figure(output, f"{prefix}_s{k}") for k in range(SAMPLES)])
 
     relative = lambda values: 100 * np.std(values, ddof=1) / abs(np.mean(values))
     vgs = spread("vgs")
