@@ -162,8 +162,8 @@ Enable to done (ms)                 8 (4, s)         7.59      7.59      7.59   
 Kick at enable (mV)                 none             48.2      38.2      59.4      top, extracted
 Kick at trial 2 (mV)                none             14.6      6.0       17.2      top, extracted
 Bias within 2 % on wake-up (ms)     2                0.521     0.528     0.496     wake, extracted
-OUT within 1 mV on wake-up (s)(ms)  2                1.96      1.72      2.02,     wake, extracted
-                                                                         missed
+OUT within 1 mV on wake-up (s)(ms)  2                missed    met       missed    wake, extracted,
+                                                                                   section 9
 Power-down (p) (uW)                 0.1 at tt        0.039     0.034     0.125,    wake, extracted
                                                                (s) over
 THD, 50 mVpp at 20 Hz (dB)          -40                        -58.8     -61.4     thd, extracted
@@ -310,10 +310,15 @@ Calibration within 4 ms (stretch)   Missed at 7.59 ms. In 4 ms the blanking
                                     cycles a phase, and half a code on VC
                                     would fall near 0.1 mV (design review
                                     finding F3).
-OUT settling after wake-up          Stretch row met at tt (1.96 ms) and
-(stretch)                           ss_cold (1.72 ms) and missed at ff_hot
-                                    (2.02 ms against 2 ms). The bias
-                                    currents meet the specification's 2 ms.
+OUT settling after wake-up          Stretch row missed at tt and ff_hot
+(stretch)                           after the 3.4 ms power-down of the wake
+                                    testbench, and at every corner after a
+                                    power-down of 10 ms. The wake
+                                    testbench's record ends 5 ms after the
+                                    wake, before OUT has settled, so the
+                                    figure that it prints reads short and is
+                                    not a settling time. The bias currents
+                                    meet the specification's 2 ms.
 Power-down at every corner          Stretch row missed at ff_hot: 0.125 uW
 (stretch)                           against 0.1 uW, from leakage at 70 C.
                                     The project row holds it at tt

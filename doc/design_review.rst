@@ -214,8 +214,10 @@ run outside CI by ``make crossings`` and are recorded in the crossings note.
 |    | met with the offset-cancelled comparator (R7); |                                               |
 |    | comparator_taps at reltol = 1e-4               |                                               |
 +----+------------------------------------------------+-----------------------------------------------+
-| R3 | wake: out_settle_ms, the stretch row           | none                                          |
-|    | wake_out_settling, at every corner             |                                               |
+| R3 | wake: out_settle_ms, the stretch row           | a record that runs until OUT settles: the     |
+|    | wake_out_settling, at every corner             | wake record ends 5 ms after the wake, so its  |
+|    |                                                | figure reads short; the stretch row is missed |
+|    |                                                | at tt and ff_hot                              |
 +----+------------------------------------------------+-----------------------------------------------+
 | R4 | power_corners: the stretch row on top's power  | none                                          |
 |    | at every corner; ``make power-code31`` once at |                                               |

@@ -43,7 +43,7 @@ The table lists the figures of one whole `signoff run signoff/nasbiquad.toml` (t
 | Kick into the input at enable and at trial 2 | none (printed) | 48.2 and 14.6 mV | 59.4 and 17.2 mV (ff_hot) | top | OTA extracted |
 | Output offset, OUT minus IN, 30 samples | none (stretch row) | -0.71 mV | three sigma -9.1 and +7.6 mV about the mean | top | OTA extracted |
 | Bias settling on wake-up, to 2% | 2 ms | 0.521 ms | 0.528 ms (ss_cold) | wake | OTA extracted |
-| OUT within 1 mV after wake-up | 2 ms (stretch row) | 1.96 ms | 2.02 ms (ff_hot), missed | wake | OTA extracted |
+| OUT within 1 mV after wake-up | 2 ms (stretch row) | missed | missed (ff_hot) | wake | OTA extracted |
 | THD, 50 mVpp at 20 Hz | -40 dB at ss_cold and ff_hot | | -58.8 dB (ss_cold), -61.4 dB (ff_hot) | thd | OTA extracted |
 | Output noise, 0.5 to 250 Hz, .noise estimate | 300 uVrms at tt | 75.1 uVrms (27 C) | 78.3 uVrms (70 C) | noise | OTA extracted |
 | Least phase margin of OTA1 and OTA2 in place, codes 0 and 31 | 50 deg | 66.2 deg | 65.3 deg (ff_hot) | pm | OTA extracted |
